@@ -1,0 +1,24 @@
+* pienotch-lna S-parameters between 50-ohm ports
+.include spice/coil.spice
+.include spice/pienotch_lna.spice
+.include benches/fixture.spice
+.param fc=4 qc=8
+
+VSUP SUPPLY 0 {vdd}
+XBOND SUPPLY VDD bond_wire
+XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 trim_pins fcode={fc} qcode={qc}
+VP1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
+VP2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
+XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 pienotch_lna
+
+.control
+set num_threads=1
+sp lin 81 2.40g 2.48g
+let s21db = db(s_2_1)
+let s11db = db(s_1_1)
+let s22db = db(s_2_2)
+meas sp s21_db find s21db at=2.44g
+meas sp s11_max_db max s11db
+meas sp s22_max_db max s22db
+.endc
+.end

@@ -1,0 +1,21 @@
+* pienotch-lna supply current at the highest Q code
+.include spice/coil.spice
+.include spice/pienotch_lna.spice
+.include benches/fixture.spice
+
+VSUP SUPPLY 0 PWL(0 0 100n {vdd})
+XBOND SUPPLY VDD bond_wire
+XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 trim_pins fcode=4 qcode=15
+RSRC RFIN 0 50
+RLOAD RFOUT 0 50
+XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 pienotch_lna
+
+.control
+set num_threads=1
+tran 1n 3u 0 5n
+let idd = -i(VSUP)
+meas tran idd_a avg idd from=2.5u to=3u
+let idd_ma = idd_a*1e3
+echo "idd_ma = $&idd_ma"
+.endc
+.end

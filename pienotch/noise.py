@@ -1,0 +1,44 @@
+"""Noise bench: noise figure at 2.44 GHz with the source resistor at 290 K."""
+
+from __future__ import annotations
+
+import sys
+
+from . import rf, sim
+
+FCODE, QCODE = 4, 8  # the pair that trim picks at tt
+T0_CELSIUS = 16.85
+
+
+def main() -> int:
+    bench = sim.bench_from_env()
+
+    # ngspice takes a resistor's noise at the wrong temperature when temp= is
+    # given on the instance, so the source is offset from the circuit by dtemp.
+    body = f"""
+.param fc={FCODE} qc={QCODE}
+VSUP SUPPLY 0 {{vdd}}
+XBOND SUPPLY VDD bond_wire
+XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 trim_pins fcode={{fc}} qcode={{qc}}
+VSRC EMF 0 dc 0 ac 1
+RSRC EMF RFIN 50 dtemp={T0_CELSIUS - bench.temp:.6g}
+RLOAD RFOUT 0 50 noisy=0
+XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 pienotch_lna
+"""
+    control = ["noise v(RFOUT) VSRC lin 1 2.44g 2.44g", "setplot noise1", "write noise.raw inoise_spectrum"]
+    text = sim.deck("pienotch-lna noise figure", bench.header, bench.netlist, body, control)
+    (path,) = sim.run(bench.folder, "noise", text, ["noise.raw"])
+    plot = sim.read_plot(path)
+    inoise = plot["inoise_spectrum"]
+    if len(inoise) != 1:
+        raise sim.SimulationError(f"{path}: expected one noise point, found {len(inoise)}")
+    print(f"nf_db = {rf.noise_figure_db_from_spectrum(inoise[0].real):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimulationError, ValueError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)

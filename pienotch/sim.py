@@ -1,0 +1,157 @@
+"""Deck assembly and ngspice runs for the command benches."""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from .rawfile import read_plot  # noqa: F401 (used by the benches)
+
+ROOT = Path(__file__).resolve().parent.parent
+INCLUDES = ("spice/coil.spice", "spice/pienotch_lna.spice", "benches/fixture.spice")
+CODES = [(f, q) for f in range(8) for q in range(16)]
+
+# ngspice reports some failures only in its log and still exits 0.
+_FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|aborted|failed!|singular matrix",
+                      re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    """A simulation did not run to the end or left no usable output."""
+
+
+@dataclass
+class Bench:
+    corner: str
+    process: str
+    temp: float
+    vdd: float
+    seed: str
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @property
+    def label(self) -> str:
+        return f"corner {self.corner}" + (f", sample {self.seed}" if self.seed else "")
+
+
+def bench_from_env() -> Bench:
+    try:
+        env = {key: os.environ[f"SIGNOFF_{key.upper()}"]
+               for key in ("corner", "process", "temp", "vdd", "header", "netlist", "dir")}
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+    folder = Path(env["dir"])
+    folder.mkdir(parents=True, exist_ok=True)
+    return Bench(env["corner"], env["process"], float(env["temp"]), float(env["vdd"]),
+                 os.environ.get("SIGNOFF_SEED", ""), Path(env["header"]), Path(env["netlist"]), folder)
+
+
+def header_at(bench: Bench, temp: float, vdd: float, name: str) -> Path:
+    """Copy the corner's header with its temperature and supply replaced."""
+    text = bench.header.read_text()
+    text, count_temp = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.MULTILINE)
+    text, count_vdd = re.subn(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text,
+                              flags=re.MULTILINE | re.IGNORECASE)
+    if count_temp != 1 or count_vdd != 1:
+        raise SimulationError(f"{bench.header}: expected one .temp and one .param vdd line")
+    path = bench.folder / name
+    path.write_text(text)
+    return path
+
+
+def deck(title: str, header: Path, netlist: Path, body: str, control: list[str]) -> str:
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / item}" for item in INCLUDES]
+    lines += ["", body.strip(), "", ".control", "set num_threads=1", "set filetype=ascii"]
+    lines += control + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run(folder: Path, name: str, text: str, outputs: list[str]) -> list[Path]:
+    """Run one deck in folder and return its raw files, all of which must exist."""
+    deck_path = folder / f"{name}.spice"
+    deck_path.write_text(text)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdin=subprocess.DEVNULL,
+                                stdout=log, stderr=subprocess.STDOUT, check=False)
+    log_text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{deck_path}: ngspice exited {result.returncode}, see {log_path}")
+    match = _FAILURE.search(log_text)
+    if match:
+        raise SimulationError(f"{deck_path}: ngspice reported '{match.group(0).strip()}', see {log_path}")
+    paths = [folder / output for output in outputs]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise SimulationError(f"{deck_path}: no output {', '.join(missing)}")
+    return paths
+
+
+def code_control(fcode: int, qcode: int) -> list[str]:
+    return [f"alterparam fc={fcode}", f"alterparam qc={qcode}", "reset"]
+
+
+# The amplifier between two 50-ohm ports.
+TWO_PORT = """
+.param fc=4 qc=0
+VSUP SUPPLY 0 {vdd}
+XBOND SUPPLY VDD bond_wire
+XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 trim_pins fcode={fc} qcode={qc}
+VP1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
+VP2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
+XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 pienotch_lna
+"""
+
+# Two copies opened between Lf and node X: one driven at X (the rest of the
+# node), one driven at the Lf terminal (the notch branch). A 1 H choke keeps
+# each copy's DC path from X to Lf and is open at every frequency of the sweep.
+LOOP = """
+.param fc=4 qc=0
+VSUPR SUPPLYR 0 {vdd}
+XBONDR SUPPLYR VDDR bond_wire
+XPINSR VDDR FR0 FR1 FR2 QR0 QR1 QR2 QR3 trim_pins fcode={fc} qcode={qc}
+RSRCR RFINR 0 50
+RLOADR RFOUTR 0 50
+XREST RFINR RFOUTR VDDR 0 FR0 FR1 FR2 QR0 QR1 QR2 QR3 XR LFXR pienotch_lna_split
+LCHOKER XR LFXR 1
+IREST 0 XR dc 0 ac 1
+
+VSUPB SUPPLYB 0 {vdd}
+XBONDB SUPPLYB VDDB bond_wire
+XPINSB VDDB FB0 FB1 FB2 QB0 QB1 QB2 QB3 trim_pins fcode={fc} qcode={qc}
+RSRCB RFINB 0 50
+RLOADB RFOUTB 0 50
+XBRANCH RFINB RFOUTB VDDB 0 FB0 FB1 FB2 QB0 QB1 QB2 QB3 XB LFXB pienotch_lna_split
+LCHOKEB XB LFXB 1
+IBRANCH 0 LFXB dc 0 ac 1
+"""
+
+LOOP_SWEEP = "ac dec 100 0.1g 10g"
+LOOP_VECTORS = "v(xr) v(lfxb)"
+
+
+def loop_impedance(path: Path):
+    plot = read_plot(path)
+    return plot.scale, plot["v(xr)"] + plot["v(lfxb)"]
+
+
+def loop_crossings(freq, z_loop):
+    """Frequencies where Im(Z_loop) crosses zero and Re(Z_loop) there."""
+    crossings = []
+    imag = z_loop.imag
+    for index in range(len(freq) - 1):
+        a, b = imag[index], imag[index + 1]
+        if a == 0 or (a < 0) != (b < 0):
+            share = 0.0 if a == b else a / (a - b)
+            frequency = freq[index] + share * (freq[index + 1] - freq[index])
+            real = z_loop.real[index] + share * (z_loop.real[index + 1] - z_loop.real[index])
+            crossings.append((float(frequency), float(real)))
+    return crossings

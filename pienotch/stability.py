@@ -1,0 +1,51 @@
+"""Stability bench: Rollett K and the notch loop margin over all 128 code pairs."""
+
+from __future__ import annotations
+
+import sys
+
+import numpy as np
+
+from . import rf, sim
+
+
+def main() -> int:
+    bench = sim.bench_from_env()
+    control = []
+    for index, (fcode, qcode) in enumerate(sim.CODES):
+        control += sim.code_control(fcode, qcode)
+        control += ["sp dec 50 0.1g 10g", f"write k{index}.raw s_1_1 s_1_2 s_2_1 s_2_2"]
+    text = sim.deck("pienotch-lna Rollett K", bench.header, bench.netlist, sim.TWO_PORT, control)
+    k_files = sim.run(bench.folder, "k", text, [f"k{index}.raw" for index in range(len(sim.CODES))])
+
+    control = []
+    for index, (fcode, qcode) in enumerate(sim.CODES):
+        control += sim.code_control(fcode, qcode)
+        control += [sim.LOOP_SWEEP, f"write z{index}.raw {sim.LOOP_VECTORS}"]
+    text = sim.deck("pienotch-lna notch loop impedance", bench.header, bench.netlist, sim.LOOP, control)
+    z_files = sim.run(bench.folder, "loop", text, [f"z{index}.raw" for index in range(len(sim.CODES))])
+
+    k_by_code, margin_by_code = {}, {}
+    for code, k_file, z_file in zip(sim.CODES, k_files, z_files):
+        plot = sim.read_plot(k_file)
+        k_by_code[code] = float(np.min(rf.rollett_k(plot["s_1_1"], plot["s_1_2"], plot["s_2_1"], plot["s_2_2"])))
+        crossings = sim.loop_crossings(*sim.loop_impedance(z_file))
+        if not crossings:
+            raise sim.SimulationError(f"{z_file}: Im(Z_loop) never crosses zero from 0.1 to 10 GHz")
+        margin_by_code[code] = min(real for _, real in crossings)
+
+    k_code, k_min = rf.pick_min(k_by_code)
+    margin_code, margin = rf.pick_min(margin_by_code)
+    print(f"k_min = {k_min:.6g}")
+    print(f"k_min_code = {k_code[0] * 16 + k_code[1]}")
+    print(f"loop_margin_ohm = {margin:.6g}")
+    print(f"loop_margin_code = {margin_code[0] * 16 + margin_code[1]}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimulationError, ValueError) as error:
+        print(f"stability: {error}", file=sys.stderr)
+        sys.exit(1)
