@@ -2,8 +2,6 @@
 
 from __future__ import annotations
 
-import sys
-
 from . import rf, sim
 
 FCODE, QCODE = 4, 8  # the pair that trim picks at tt
@@ -37,8 +35,4 @@ XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 pienotch_lna
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (sim.SimulationError, ValueError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.command("noise", main)

@@ -1,43 +1,8 @@
-r"""Reader for ngspice ASCII raw files and for figures printed in a log.
+"""Reader for ngspice ASCII raw files and for figures printed in a log.
 
-An ASCII raw file is what a ``.control`` block writes after
-``set filetype=ascii`` with ``write FILE vec ...``. One file may hold several
-plots one after the other (``set appendwrite``, or a ``write`` naming vectors
-of several plots). Each plot is::
-
-    Title: <circuit title>
-    Date: <date>
-    Command: <simulator>                   (optional)
-    Plotname: <analysis name>
-    Flags: real | complex
-    No. Variables: <n>
-    No. Points: <m>
-    Variables:
-    \t0\t<name>\t<kind>[ attr=value ...]
-    ...
-    Values:
-     0\t<value of variable 0>
-    \t<value of variable 1>
-    ...
-
-A complex value is written ``re,im``; in a complex plot every value,
-the scale and real-valued vectors such as ``vdb(out)`` included, is a pair.
-
-Every defect raises :class:`RawFileError`, whose message names the file:
-a missing or empty file, a binary raw file, a missing or garbled header
-field, fewer points or values than the header announces, more values than
-it announces, a point numbered out of turn, a number that does not parse, a
-NaN or infinite value, and a file whose last line has no newline (ngspice
-ends every point with one; a file cut mid-line could otherwise end in a
-number with digits missing). Nothing is skipped.
-
-Observed in ngspice 45 output: the title is the deck's first line in lower
-case; ``.sp`` writes ``s_i_j``, ``y_i_j`` and ``z_i_j`` with the node
-voltages and ``i(vN)``/``v(vN#res)`` of each port source; ``.noise`` writes
-two plots, "Noise Spectral Density Curves" (``frequency``,
-``inoise_spectrum``, ``onoise_spectrum``, in V/sqrt(Hz)) and "Integrated
-Noise" (``v(onoise_total)``, ``v(inoise_total)``); a vector written from
-another plot is named ``v(<plot>.<vector>)``, e.g. ``v(ac1.v(out))``.
+Every defect raises RawFileError naming the file, and nothing is skipped.
+Note that ngspice ends every point with a newline, so a last line without one
+marks a file cut mid-number.
 """
 
 from __future__ import annotations

@@ -1,15 +1,7 @@
 """RF measurements on numpy arrays.
 
-Conventions:
-
-- ``freq`` is a 1-D, finite, strictly increasing grid in hertz; a measured
-  quantity ``s`` or ``y`` is an array of the same length (complex or real).
-- A band is ``(low, high)`` in hertz with ``low < high``. A measurement "in a
-  band" uses every grid point strictly inside it plus both edges, where the
-  value in dB is interpolated linearly between the neighbouring grid points.
-- Every function raises ValueError rather than return an undecided result:
-  a NaN or infinite input, a grid that does not cover what is asked, an empty
-  collection. A NaN is never skipped, nor taken as the best or the worst.
+A NaN or infinite input, a grid that does not cover what is asked or an empty
+collection raises ValueError, so no undecided result is returned.
 """
 
 from __future__ import annotations

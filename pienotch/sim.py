@@ -5,6 +5,7 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -141,6 +142,29 @@ LOOP_VECTORS = "v(xr) v(lfxb)"
 def loop_impedance(path: Path):
     plot = read_plot(path)
     return plot.scale, plot["v(xr)"] + plot["v(lfxb)"]
+
+
+def loop_sweeps(bench: Bench, header: Path) -> dict:
+    """Im(Z_loop) zero crossings for every code pair at the header's conditions."""
+    control = []
+    for index, (fcode, qcode) in enumerate(CODES):
+        control += code_control(fcode, qcode)
+        control += [LOOP_SWEEP, f"write z{index}.raw {LOOP_VECTORS}"]
+    text = deck("pienotch-lna notch loop impedance", header, bench.netlist, LOOP, control)
+    files = run(bench.folder, "loop", text, [f"z{index}.raw" for index in range(len(CODES))])
+    return {code: loop_crossings(*loop_impedance(path)) for code, path in zip(CODES, files)}
+
+
+def command(name: str, main) -> None:
+    """Run a command bench; a failed simulation or measurement exits 1."""
+    where = os.environ.get("SIGNOFF_CORNER", "no corner")
+    if os.environ.get("SIGNOFF_SEED"):
+        where += f", sample {os.environ['SIGNOFF_SEED']}"
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, KeyError) as error:
+        print(f"{name} at {where}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def loop_crossings(freq, z_loop):

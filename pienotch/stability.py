@@ -2,8 +2,6 @@
 
 from __future__ import annotations
 
-import sys
-
 import numpy as np
 
 from . import rf, sim
@@ -18,20 +16,15 @@ def main() -> int:
     text = sim.deck("pienotch-lna Rollett K", bench.header, bench.netlist, sim.TWO_PORT, control)
     k_files = sim.run(bench.folder, "k", text, [f"k{index}.raw" for index in range(len(sim.CODES))])
 
-    control = []
-    for index, (fcode, qcode) in enumerate(sim.CODES):
-        control += sim.code_control(fcode, qcode)
-        control += [sim.LOOP_SWEEP, f"write z{index}.raw {sim.LOOP_VECTORS}"]
-    text = sim.deck("pienotch-lna notch loop impedance", bench.header, bench.netlist, sim.LOOP, control)
-    z_files = sim.run(bench.folder, "loop", text, [f"z{index}.raw" for index in range(len(sim.CODES))])
+    crossings_by_code = sim.loop_sweeps(bench, bench.header)
 
     k_by_code, margin_by_code = {}, {}
-    for code, k_file, z_file in zip(sim.CODES, k_files, z_files):
+    for code, k_file in zip(sim.CODES, k_files):
         plot = sim.read_plot(k_file)
         k_by_code[code] = float(np.min(rf.rollett_k(plot["s_1_1"], plot["s_1_2"], plot["s_2_1"], plot["s_2_2"])))
-        crossings = sim.loop_crossings(*sim.loop_impedance(z_file))
+        crossings = crossings_by_code[code]
         if not crossings:
-            raise sim.SimulationError(f"{z_file}: Im(Z_loop) never crosses zero from 0.1 to 10 GHz")
+            raise sim.SimulationError(f"{bench.folder}: Im(Z_loop) never crosses zero at code pair {code}")
         margin_by_code[code] = min(real for _, real in crossings)
 
     k_code, k_min = rf.pick_min(k_by_code)
@@ -44,8 +37,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (sim.SimulationError, ValueError) as error:
-        print(f"stability: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.command("stability", main)

@@ -2,8 +2,6 @@
 
 from __future__ import annotations
 
-import sys
-
 from . import rf, sim
 
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8
@@ -46,23 +44,13 @@ def notch_frequency(freq, s21):
     return float(freq[low][index])
 
 
-def loop_margins(bench, header):
-    control = []
-    for index, (fcode, qcode) in enumerate(sim.CODES):
-        control += sim.code_control(fcode, qcode)
-        control += [sim.LOOP_SWEEP, f"write z{index}.raw {sim.LOOP_VECTORS}"]
-    text = sim.deck("pienotch-lna trim loop impedance", header, bench.netlist, sim.LOOP, control)
-    files = sim.run(bench.folder, "loop", text, [f"z{index}.raw" for index in range(len(sim.CODES))])
-    return {code: sim.loop_crossings(*sim.loop_impedance(path)) for code, path in zip(sim.CODES, files)}
-
-
 def main() -> int:
     bench = sim.bench_from_env()
 
     # SEARCH AT 27 C AND 1.8 V
     trim_header = sim.header_at(bench, TRIM_TEMP, TRIM_VDD, "header_trim.spice")
     search = sweep_codes(bench, trim_header, sim.CODES, "search")
-    crossings = loop_margins(bench, trim_header)
+    crossings = sim.loop_sweeps(bench, trim_header)
 
     kept = {}
     for code, figures in search.items():
@@ -96,8 +84,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (sim.SimulationError, ValueError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.command("trim", main)
