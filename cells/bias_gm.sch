@@ -21,7 +21,8 @@ T {Keep the core gates quiet} 2740 75 0 0 0.25 0.25 {}
 T {A core without start-up stays off with
 these caps} 2740 335 0 0 0.25 0.25 {}
 T {VB1 REPLICA} 3120 -150 0 0 0.4 0.4 {layer=4}
-T {1.5 times the core branch current} 3140 75 0 0 0.25 0.25 {}
+T {1.75 times the core branch current,
+4.2 mA in M1} 3140 75 0 0 0.25 0.25 {}
 T {Diode replica of M1, W 2.5 of 180 at
 the same L} 3140 335 0 0 0.25 0.25 {}
 T {VB2 REPLICA} 3520 -150 0 0 0.4 0.4 {layer=4}
@@ -373,9 +374,9 @@ C {devices/lab_pin.sym} 2820 310 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2760 260 0 0 {name=l54 sig_type=std_logic lab=VN}
 C {devices/lab_pin.sym} 2920 260 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MP3
-W=48
+W=56
 L=4
-nf=12
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -178,7 +178,7 @@ def lna_input():
 
     sh.heading("INPUT DEVICE", cx(1) - 80, ry(0) - 150)
     sh.mos("n", "M1", cx(1), ry(0), "N1", "G", "SRC", "VSS", 180, 0.15, 36,
-           "About 40 mS at 3.5 mA (gm/Id near 11), Cgs about 0.14 pF")
+           "About 43 mS at 4.2 mA (gm/Id near 10), Cgs about 0.14 pF")
     sh.mim("CEX", cx(1), ry(1), "G", "SRC", 15, 15, 1,
            "15 x 15 um, 0.45 pF. Cgs + Cex near 0.6 pF sets the noise and input match at the power budget")
 
@@ -335,8 +335,8 @@ def bias_gm():
            "A core without start-up stays off with these caps")
 
     sh.heading("VB1 REPLICA", cx(8) - 80, ry(0) - 150)
-    sh.mos("p", "MP3", cx(8), ry(0), "VB1", "VP", "VDD", "VDD", 48, 4, 12,
-           "1.5 times the core branch current")
+    sh.mos("p", "MP3", cx(8), ry(0), "VB1", "VP", "VDD", "VDD", 56, 4, 14,
+           "1.75 times the core branch current, 4.2 mA in M1")
     sh.mos("n", "MR1", cx(8), ry(1), "VB1", "VB1", "VSS", "VSS", 2.5, 0.15, 1,
            "Diode replica of M1, W 2.5 of 180 at the same L")
 

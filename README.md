@@ -26,22 +26,22 @@ Q = 8, and the benches that run at one fixed pair use it.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | at least 13 | 19.53 | 14.61 | 17.52 | 24.16 | met |
-| noise figure at 2.44 GHz (dB) | at most 5 | 3.26 | 5.11 | 3.26 | 1.89 | missed at ss_hot, pending |
-| image rejection after trim (dB) | at least 20 | 42.29 | 40.26 | 40.26 | 39.17 | met |
-| same, ten mismatch samples at tt (dB) | at least 20 | 42.07 to 42.45 | | | | met |
-| largest S11, 2.40 to 2.48 GHz (dB) | at most -8 | -22.28 | -19.26 | -15.79 | -11.79 | met |
-| input P1dB (dBm) | at least -25 | -19.46 | -15.88 | -19.28 | -22.74 | met |
-| least Rollett K, 128 code pairs | at least 1 | 22.6 | 49.4 | 23.6 | 5.37 | met |
+| S21 at 2.44 GHz (dB) | at least 13 | 19.96 | 15.17 | 18.05 | 24.29 | met |
+| noise figure at 2.44 GHz (dB) | at most 5 | 3.13 | 4.86 | 3.09 | 1.87 | met |
+| image rejection after trim (dB) | at least 20 | 42.16 | 40.13 | 40.13 | 39.09 | met |
+| same, ten mismatch samples at tt (dB) | at least 20 | 42.02 to 42.31 | | | | met |
+| largest S11, 2.40 to 2.48 GHz (dB) | at most -8 | -22.35 | -20.91 | -17.26 | -11.52 | met |
+| input P1dB (dBm) | at least -25 | -19.79 | -16.45 | -19.74 | -22.86 | met |
+| least Rollett K, 128 code pairs | at least 1 | 21.7 | 46.9 | 22.6 | 5.26 | met |
 | ring across Lf at Q = 15 (mV) | at most 1 | under 1e-6 | under 1e-6 | under 1e-6 | under 1e-6 | met |
-| supply current at Q = 15 (mA) | at most 12 | 7.48 | | | | met |
-| transient gain of a -40 dBm tone (dB) | at least 13 | 19.52 | 14.54 | 17.43 | 24.23 | met |
-| start-up, worst ramp (us) | at most 5 | 1.69 | 3.42 | 3.19 | 0.36 | met |
+| supply current at Q = 15 (mA) | at most 12 | 7.97 | | | | met |
+| transient gain of a -40 dBm tone (dB) | at least 13 | 19.95 | 15.10 | 17.95 | 24.37 | met |
+| start-up, worst ramp (us) | at most 5 | 1.69 | 3.42 | 3.20 | 0.37 | met |
 | model against transistors (dB) | at most 1 | | | | | not built, pending |
-| notch loop margin (ohm, our row) | at least 0 | 18.4 | 18.5 | 15.3 | 18.7 | met |
-| Mf current at 1 us in the ramp bench (%, our row) | at most 2 | 0.02 | 0.19 | 0.03 | 0.01 | met |
+| notch loop margin (ohm, our row) | at least 0 | 18.4 | 18.5 | 15.3 | 18.8 | met |
+| Mf current at 1 us in the ramp bench (%, our row) | at most 2 | 0.02 | 0.19 | 0.04 | 0.01 | met |
 
-Image rejection before trim (F = 4, Q = 0) is 41.5 dB at tt. The stretch rows
+Image rejection before trim (F = 4, Q = 0) is 41.4 dB at tt, and the trimmed pair keeps at least 42.2 dB from -20 to 85 C and 1.71 to 1.89 V. The stretch rows
 (30 dB of rejection, 3.5 dB of noise figure at tt) are met on the schematic.
 signoff/pending lists every row and part that is not met or not built yet.
 
