@@ -18,7 +18,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_two_plots_by_hand():
-    plots = read_raw(CASES / "two_plots.raw")
+    plots = read_raw(CASES / "two_plots.rawtext")
     assert [p.name for p in plots] == ["Transient Analysis", "AC Analysis"]
     tran, ac = plots
 
@@ -42,15 +42,15 @@ def test_two_plots_by_hand():
 
 
 def test_missing_vector_names_file_and_plot():
-    plot = read_plot(CASES / "two_plots.raw", "transient")
+    plot = read_plot(CASES / "two_plots.rawtext", "transient")
     with pytest.raises(KeyError) as info:
         plot["v(nowhere)"]
-    assert "two_plots.raw" in str(info.value)
+    assert "two_plots.rawtext" in str(info.value)
     assert "Transient Analysis" in str(info.value)
 
 
 def test_read_plot_selection():
-    path = CASES / "two_plots.raw"
+    path = CASES / "two_plots.rawtext"
     assert read_plot(path, "AC").name == "AC Analysis"
     assert read_plot(path, "transient").name == "Transient Analysis"
     with pytest.raises(RawFileError, match="0 plots match 'noise'"):
@@ -67,23 +67,23 @@ def test_read_plot_selection():
 # ------------------------------------------------------------ broken files
 
 BROKEN = [
-    ("empty.raw", "file is empty"),
-    ("truncated_points.raw", "truncated plot 'AC Analysis'.*2 points.*only 1"),
-    ("truncated_values.raw", "truncated plot 'AC Analysis'.*only 1 complete"),
-    ("cut_mid_line.raw", "does not end with a newline"),
-    ("garbled_count.raw", "'No. Variables:' is not a count"),
-    ("missing_points_field.raw", "missing header field 'No. Points:'"),
-    ("missing_plotname.raw", "missing header field 'Plotname:'"),
-    ("garbled_flags.raw", "garbled 'Flags:'"),
-    ("garbled_number.raw", "unparsable number '5.0000000000x0000e-01'.*point 1.*v\\(out\\)"),
-    ("nan_value.raw", "non-finite value 'nan'.*point 1.*i\\(v1\\)"),
-    ("inf_value.raw", "non-finite value '-inf'"),
-    ("garbled_complex.raw", "expected 're,im'"),
-    ("extra_values.raw", "1 values more than its header announces"),
-    ("missing_variable.raw", "announces 3 variables, found 2"),
-    ("bad_point_index.raw", "point 2 is numbered '7'"),
-    ("no_title.raw", "expected 'Title:'"),
-    ("binary.raw", "binary raw file"),
+    ("empty.rawtext", "file is empty"),
+    ("truncated_points.rawtext", "truncated plot 'AC Analysis'.*2 points.*only 1"),
+    ("truncated_values.rawtext", "truncated plot 'AC Analysis'.*only 1 complete"),
+    ("cut_mid_line.rawtext", "does not end with a newline"),
+    ("garbled_count.rawtext", "'No. Variables:' is not a count"),
+    ("missing_points_field.rawtext", "missing header field 'No. Points:'"),
+    ("missing_plotname.rawtext", "missing header field 'Plotname:'"),
+    ("garbled_flags.rawtext", "garbled 'Flags:'"),
+    ("garbled_number.rawtext", "unparsable number '5.0000000000x0000e-01'.*point 1.*v\\(out\\)"),
+    ("nan_value.rawtext", "non-finite value 'nan'.*point 1.*i\\(v1\\)"),
+    ("inf_value.rawtext", "non-finite value '-inf'"),
+    ("garbled_complex.rawtext", "expected 're,im'"),
+    ("extra_values.rawtext", "1 values more than its header announces"),
+    ("missing_variable.rawtext", "announces 3 variables, found 2"),
+    ("bad_point_index.rawtext", "point 2 is numbered '7'"),
+    ("no_title.rawtext", "expected 'Title:'"),
+    ("binary.rawtext", "binary raw file"),
 ]
 
 
@@ -101,7 +101,7 @@ def test_broken_file_raises_naming_the_file(name, message):
 
 
 def test_missing_file_raises_naming_the_file(tmp_path):
-    path = tmp_path / "never_written.raw"
+    path = tmp_path / "never_written.rawtext"
     with pytest.raises(RawFileError, match="file not found") as info:
         read_raw(path)
     assert str(path) in str(info.value)
@@ -112,10 +112,10 @@ def test_missing_file_raises_naming_the_file(tmp_path):
 
 def test_every_line_cut_of_a_one_plot_file_raises(tmp_path):
     """A file cut after any whole line short of its end is an error."""
-    lines = (CASES / "two_plots.raw").read_text().splitlines(keepends=True)
+    lines = (CASES / "two_plots.rawtext").read_text().splitlines(keepends=True)
     second = lines.index("Plotname: AC Analysis\n") - 3  # its "Title:" line
     one_plot = lines[second:]
-    whole = tmp_path / "whole.raw"
+    whole = tmp_path / "whole.rawtext"
     whole.write_text("".join(one_plot))
     assert read_plot(whole).npoints == 2
     # The last line is blank: only cutting it leaves every number in place.
