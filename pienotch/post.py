@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import rf
+from . import rf, sim
 from .rawfile import read_plot
 
 F0 = 2.44e9
@@ -45,8 +45,5 @@ def function(folder: Path) -> None:
 
 
 if __name__ == "__main__":
-    try:
-        {"p1db": p1db, "function": function}[sys.argv[1]](Path(os.environ["SIGNOFF_DIR"]))
-    except (ValueError, KeyError, IndexError) as error:
-        print(f"post: {error}", file=sys.stderr)
-        sys.exit(1)
+    step = {"p1db": p1db, "function": function}[sys.argv[1]]
+    sim.command(f"post {sys.argv[1]}", lambda: step(Path(os.environ["SIGNOFF_DIR"])) or 0)

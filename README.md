@@ -41,8 +41,10 @@ Q = 8, and the benches that run at one fixed pair use it.
 | notch loop margin (ohm, our row) | at least 0 | 18.4 | 18.5 | 15.3 | 18.8 | met |
 | Mf current at 1 us in the ramp bench (%, our row) | at most 2 | 0.02 | 0.19 | 0.04 | 0.01 | met |
 
-Image rejection before trim (F = 4, Q = 0) is 41.4 dB at tt, and the trimmed pair keeps at least 42.2 dB from -20 to 85 C and 1.71 to 1.89 V. The stretch rows
-(30 dB of rejection, 3.5 dB of noise figure at tt) are met on the schematic.
+Image rejection before trim (F = 4, Q = 0) is 41.4 dB at tt. At tt the trimmed
+pair keeps at least 42.16 dB from -20 to 85 C and 1.71 to 1.89 V. The stretch
+rows (30 dB of rejection, 3.5 dB of noise figure at tt) are met on the
+schematic.
 signoff/pending lists every row and part that is not met or not built yet.
 
 ![S21 and S11 at tt](doc/plots/s21_s11_tt.png)
