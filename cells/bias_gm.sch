@@ -38,7 +38,6 @@ T {wire estimate} 4540 75 0 0 0.25 0.25 {}
 T {wire estimate} 4340 335 0 0 0.25 0.25 {}
 T {wire estimate} 4540 335 0 0 0.25 0.25 {}
 T {wire estimate} 4340 595 0 0 0.25 0.25 {}
-T {Written by cells/draw.py, do not edit by hand} -600 -700 0 0 0.4 0.4 {}
 N 20 -30 20 -50 {lab=VDD}
 N 20 30 20 50 {lab=VN}
 N -20 0 -40 0 {lab=VP}

@@ -14,7 +14,6 @@ caps} 340 75 0 0 0.25 0.25 {}
 T {4 x W=1000 L=8, about 250 pF of gate.
 Damps the 1 nH bond wire resonance
 near 0.6 GHz} 340 335 0 0 0.25 0.25 {}
-T {Written by cells/draw.py, do not edit by hand} -600 -700 0 0 0.4 0.4 {}
 N 0 -30 0 -50 {lab=VDD}
 N 0 30 0 50 {lab=VSS}
 N 400 -30 400 -50 {lab=VDD}

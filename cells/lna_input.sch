@@ -22,7 +22,6 @@ T {WIRE ESTIMATES} 1120 -150 0 0 0.4 0.4 {layer=4}
 T {wire estimate} 1140 75 0 0 0.25 0.25 {}
 T {wire estimate} 1340 75 0 0 0.25 0.25 {}
 T {wire estimate} 1140 335 0 0 0.25 0.25 {}
-T {Written by cells/draw.py, do not edit by hand} -600 -700 0 0 0.4 0.4 {}
 N 0 -30 0 -50 {lab=IN}
 N 0 30 0 50 {lab=G}
 N 0 230 0 210 {lab=G}

@@ -30,7 +30,6 @@ T {wire estimate} 2140 75 0 0 0.25 0.25 {}
 T {wire estimate} 1940 335 0 0 0.25 0.25 {}
 T {wire estimate} 2140 335 0 0 0.25 0.25 {}
 T {wire estimate} 1940 595 0 0 0.25 0.25 {}
-T {Written by cells/draw.py, do not edit by hand} -600 -700 0 0 0.4 0.4 {}
 N 0 -30 0 -50 {lab=VDD}
 N 0 30 0 50 {lab=IN}
 N -20 0 -40 0 {lab=VSS}

@@ -52,7 +52,6 @@ T {Series switch for Q2} 2740 959 0 0 0.25 0.25 {}
 T {100 units} 2740 1219 0 0 0.25 0.25 {}
 T {Series switch for Q3} 3140 959 0 0 0.25 0.25 {}
 T {200 units} 3140 1219 0 0 0.25 0.25 {}
-T {Written by cells/draw.py, do not edit by hand} -600 -700 0 0 0.4 0.4 {}
 N 20 -30 20 -50 {lab=VDD}
 N 20 30 20 50 {lab=S}
 N -20 0 -40 0 {lab=G}

@@ -68,7 +68,7 @@ matplotlib.
 
 | folder | contents |
 |---|---|
-| cells/ | xschem schematics of the five leaf cells, written by cells/draw.py |
+| cells/ | xschem schematics of the five leaf cells |
 | spice/ | the top level (pienotch_lna.spice) and the coil model |
 | benches/ | ngspice decks and the shared bench fixture |
 | pienotch/ | measurement code and the noise, stability and trim benches |
