@@ -14,7 +14,8 @@ SWEEP = "sp lin 261 1.3g 2.6g"
 GUARD_OHM = 1.5
 
 # The picked pair must hold at both ends of the temperature and supply ranges,
-# not only at the corner's own conditions.
+# not only at the corner's own conditions. The untrimmed pair is swept on the
+# same conditions, so rejection before and after trim compare on one basis.
 CHECKS = [(-20.0, 1.71), (-20.0, 1.89), (85.0, 1.71), (85.0, 1.89)]
 
 
@@ -36,6 +37,11 @@ def sweep_codes(bench, header, codes, name):
             "notch_hz": notch_frequency(freq, plot["s_2_1"]),
         }
     return results
+
+
+def worst_over(sweeps, code):
+    """Condition and value of the least rejection of one code pair over every swept condition."""
+    return rf.pick_min({condition: figures[code]["ir_db"] for condition, figures in sweeps.items()})
 
 
 def notch_frequency(freq, s21):
@@ -62,15 +68,19 @@ def main() -> int:
     pair, ir_trim = rf.pick_max(kept)
 
     # CHECK AT THE CORNER AND THE RANGE ENDS
-    own_header = sim.header_at(bench, bench.temp, bench.vdd, "header_own.spice")
-    own = sweep_codes(bench, own_header, [pair, DEFAULT], "own")
-    rejection = {(bench.temp, bench.vdd): own[pair]["ir_db"]}
-    for index, (temp, vdd) in enumerate(CHECKS):
-        header = sim.header_at(bench, temp, vdd, f"header_check{index}.spice")
-        rejection[(temp, vdd)] = sweep_codes(bench, header, [pair], f"check{index}_")[pair]["ir_db"]
-    worst_condition, ir_worst = rf.pick_min(rejection)
+    codes = list(dict.fromkeys([pair, DEFAULT]))
+    conditions = list(dict.fromkeys([(bench.temp, bench.vdd)] + CHECKS))
+    sweeps = {}
+    for index, (temp, vdd) in enumerate(conditions):
+        name = "own" if index == 0 else f"check{index}"
+        header = sim.header_at(bench, temp, vdd, f"header_{name}.spice")
+        sweeps[(temp, vdd)] = sweep_codes(bench, header, codes, f"{name}_")
+    own = sweeps[conditions[0]]
+    worst_condition, ir_worst = worst_over(sweeps, pair)
+    _, ir_before_worst = worst_over(sweeps, DEFAULT)
 
-    print(f"ir_before_db = {own[DEFAULT]['ir_db']:.6g}")
+    print(f"ir_before_at_trim_db = {search[DEFAULT]['ir_db']:.6g}")
+    print(f"ir_before_db = {ir_before_worst:.6g}")
     print(f"ir_at_trim_db = {ir_trim:.6g}")
     print(f"ir_db = {ir_worst:.6g}")
     print(f"ir_worst_temp = {worst_condition[0]:g}")
