@@ -33,3 +33,8 @@ clean:
 plots: netlists
 	signoff sim $(CONFIG) trim --corner tt
 	$(PYTHON) -m pienotch.plots build/signoff/pienotch_lna.sim.trim/spec/trim/tt doc/plots/s21_s11_tt.png
+
+# Every bench at the crossing corners of benches/crossings.toml, outside CI
+.PHONY: crossings
+crossings: netlists
+	$(PYTHON) -m pienotch.crossings benches/crossings.toml doc/crossings.rst
