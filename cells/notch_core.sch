@@ -4,184 +4,321 @@ K {}
 V {}
 S {}
 E {}
-T {FOLLOWER} -80 -150 0 0 0.4 0.4 {layer=4}
-T {Source follower, drain on VDD. gm_f
-about 4 to 11 mS over the Q codes. Its
-negative resistance gm_f*Lf/(C1+C2)
-cancels the loss of Lf} -60 75 0 0 0.25 0.25 {}
-T {3 x 30 x 24 um, 4.3 pF gate to source} -60 335 0 0 0.25 0.25 {}
-T {2 x 29 x 29 um, 3.4 pF. Fixed part of
-the source capacitance} -60 595 0 0 0.25 0.25 {}
-T {F BANK} 320 -150 0 0 0.4 0.4 {layer=4}
-T {13.5 x 13.5 um, 0.36 pF LSB, about
-2.9% of notch frequency per step} 340 75 0 0 0.25 0.25 {}
-T {60 um switch. Ron of a few ohm against
-60 to 300 ohm of cap reactance} 340 335 0 0 0.25 0.25 {}
-T {19 x 19 um, 0.72 pF} 740 75 0 0 0.25 0.25 {}
-T {120 um switch. Ron scaled with the cap} 740 335 0 0 0.25 0.25 {}
-T {27 x 27 um, 1.46 pF} 1140 75 0 0 0.25 0.25 {}
-T {240 um switch. Ron scaled with the cap} 1140 335 0 0 0.25 0.25 {}
-T {F INVERTERS} 1520 -150 0 0 0.4 0.4 {layer=4}
-T {FB0 = not F0, drives reference leg 0} 1540 335 0 0 0.25 0.25 {}
-T {FB1 = not F1, drives reference leg 1} 1940 335 0 0 0.25 0.25 {}
-T {FB2 = not F2, drives reference leg 2} 2340 335 0 0 0.25 0.25 {}
-T {WIRE ESTIMATES} 2720 -150 0 0 0.4 0.4 {layer=4}
-T {wire estimate} 2740 75 0 0 0.25 0.25 {}
-T {wire estimate} 2940 75 0 0 0.25 0.25 {}
-T {DAC REFERENCE} -80 734 0 0 0.4 0.4 {layer=4}
-T {14 units of W=1 L=0.5 take IQ} -60 959 0 0 0.25 0.25 {}
-T {Each F bit that is set turns off its
-leg and shrinks the reference as C2
-grows. The DAC current and R_neg then
-stay flat over the F codes} -60 1104 0 0 0.25 0.25 {}
-T {Leg switch, on while F0 is low} 340 959 0 0 0.25 0.25 {}
-T {1 unit added to the reference} 340 1219 0 0 0.25 0.25 {}
-T {Leg switch, on while F1 is low} 740 959 0 0 0.25 0.25 {}
-T {2 units added to the reference} 740 1219 0 0 0.25 0.25 {}
-T {Leg switch, on while F2 is low} 1140 959 0 0 0.25 0.25 {}
-T {4 units added to the reference} 1140 1219 0 0 0.25 0.25 {}
-T {BASE CURRENT} 1520 734 0 0 0.4 0.4 {layer=4}
-T {68 units, about 0.2 mA at code 0 so MF
-stays biased} 1540 959 0 0 0.25 0.25 {}
-T {Q DAC} 1920 734 0 0 0.4 0.4 {layer=4}
-T {Series switch for Q0} 1940 959 0 0 0.25 0.25 {}
-T {25 units, about 73 uA per LSB} 1940 1219 0 0 0.25 0.25 {}
-T {Series switch for Q1} 2340 959 0 0 0.25 0.25 {}
-T {50 units} 2340 1219 0 0 0.25 0.25 {}
-T {Series switch for Q2} 2740 959 0 0 0.25 0.25 {}
-T {100 units} 2740 1219 0 0 0.25 0.25 {}
-T {Series switch for Q3} 3140 959 0 0 0.25 0.25 {}
-T {200 units} 3140 1219 0 0 0.25 0.25 {}
-N 20 -30 20 -50 {lab=VDD}
-N 20 30 20 50 {lab=S}
-N -20 0 -40 0 {lab=G}
-N 20 0 120 0 {lab=VSS}
-N 0 230 0 210 {lab=G}
-N 0 290 0 310 {lab=S}
-N 0 490 0 470 {lab=S}
-N 0 550 0 570 {lab=VSS}
-N 400 -30 400 -50 {lab=S}
-N 400 30 400 50 {lab=NB0}
-N 420 230 420 210 {lab=NB0}
-N 420 290 420 310 {lab=VSS}
-N 380 260 360 260 {lab=F0}
-N 420 260 520 260 {lab=VSS}
-N 800 -30 800 -50 {lab=S}
-N 800 30 800 50 {lab=NB1}
-N 820 230 820 210 {lab=NB1}
-N 820 290 820 310 {lab=VSS}
-N 780 260 760 260 {lab=F1}
-N 820 260 920 260 {lab=VSS}
-N 1200 -30 1200 -50 {lab=S}
-N 1200 30 1200 50 {lab=NB2}
-N 1220 230 1220 210 {lab=NB2}
-N 1220 290 1220 310 {lab=VSS}
-N 1180 260 1160 260 {lab=F2}
-N 1220 260 1320 260 {lab=VSS}
-N 1620 -30 1620 -50 {lab=VDD}
-N 1620 30 1620 50 {lab=FB0}
-N 1580 0 1560 0 {lab=F0}
-N 1620 0 1720 0 {lab=VDD}
-N 1620 230 1620 210 {lab=FB0}
-N 1620 290 1620 310 {lab=VSS}
-N 1580 260 1560 260 {lab=F0}
-N 1620 260 1720 260 {lab=VSS}
-N 2020 -30 2020 -50 {lab=VDD}
-N 2020 30 2020 50 {lab=FB1}
-N 1980 0 1960 0 {lab=F1}
-N 2020 0 2120 0 {lab=VDD}
-N 2020 230 2020 210 {lab=FB1}
-N 2020 290 2020 310 {lab=VSS}
-N 1980 260 1960 260 {lab=F1}
-N 2020 260 2120 260 {lab=VSS}
-N 2420 -30 2420 -50 {lab=VDD}
-N 2420 30 2420 50 {lab=FB2}
-N 2380 0 2360 0 {lab=F2}
-N 2420 0 2520 0 {lab=VDD}
-N 2420 230 2420 210 {lab=FB2}
-N 2420 290 2420 310 {lab=VSS}
-N 2380 260 2360 260 {lab=F2}
-N 2420 260 2520 260 {lab=VSS}
-N 2800 -30 2800 -50 {lab=G}
-N 2800 30 2800 50 {lab=VSS}
-N 3000 -30 3000 -50 {lab=S}
-N 3000 30 3000 50 {lab=VSS}
-N 20 854 20 834 {lab=IQ}
-N 20 914 20 934 {lab=VSS}
-N -20 884 -40 884 {lab=IQ}
-N 20 884 120 884 {lab=VSS}
-N 420 854 420 834 {lab=NR0}
-N 420 914 420 934 {lab=IQ}
-N 380 884 360 884 {lab=FB0}
-N 420 884 520 884 {lab=VSS}
-N 420 1114 420 1094 {lab=NR0}
-N 420 1174 420 1194 {lab=VSS}
-N 380 1144 360 1144 {lab=IQ}
-N 420 1144 520 1144 {lab=VSS}
-N 820 854 820 834 {lab=NR1}
-N 820 914 820 934 {lab=IQ}
-N 780 884 760 884 {lab=FB1}
-N 820 884 920 884 {lab=VSS}
-N 820 1114 820 1094 {lab=NR1}
-N 820 1174 820 1194 {lab=VSS}
-N 780 1144 760 1144 {lab=IQ}
-N 820 1144 920 1144 {lab=VSS}
-N 1220 854 1220 834 {lab=NR2}
-N 1220 914 1220 934 {lab=IQ}
-N 1180 884 1160 884 {lab=FB2}
-N 1220 884 1320 884 {lab=VSS}
-N 1220 1114 1220 1094 {lab=NR2}
-N 1220 1174 1220 1194 {lab=VSS}
-N 1180 1144 1160 1144 {lab=IQ}
-N 1220 1144 1320 1144 {lab=VSS}
-N 1620 854 1620 834 {lab=S}
-N 1620 914 1620 934 {lab=VSS}
-N 1580 884 1560 884 {lab=IQ}
-N 1620 884 1720 884 {lab=VSS}
-N 2020 854 2020 834 {lab=S}
-N 2020 914 2020 934 {lab=NQ0}
-N 1980 884 1960 884 {lab=Q0}
-N 2020 884 2120 884 {lab=VSS}
-N 2020 1114 2020 1094 {lab=NQ0}
-N 2020 1174 2020 1194 {lab=VSS}
-N 1980 1144 1960 1144 {lab=IQ}
-N 2020 1144 2120 1144 {lab=VSS}
-N 2420 854 2420 834 {lab=S}
-N 2420 914 2420 934 {lab=NQ1}
-N 2380 884 2360 884 {lab=Q1}
-N 2420 884 2520 884 {lab=VSS}
-N 2420 1114 2420 1094 {lab=NQ1}
-N 2420 1174 2420 1194 {lab=VSS}
-N 2380 1144 2360 1144 {lab=IQ}
-N 2420 1144 2520 1144 {lab=VSS}
-N 2820 854 2820 834 {lab=S}
-N 2820 914 2820 934 {lab=NQ2}
-N 2780 884 2760 884 {lab=Q2}
-N 2820 884 2920 884 {lab=VSS}
-N 2820 1114 2820 1094 {lab=NQ2}
-N 2820 1174 2820 1194 {lab=VSS}
-N 2780 1144 2760 1144 {lab=IQ}
-N 2820 1144 2920 1144 {lab=VSS}
-N 3220 854 3220 834 {lab=S}
-N 3220 914 3220 934 {lab=NQ3}
-N 3180 884 3160 884 {lab=Q3}
-N 3220 884 3320 884 {lab=VSS}
-N 3220 1114 3220 1094 {lab=NQ3}
-N 3220 1174 3220 1194 {lab=VSS}
-N 3180 1144 3160 1144 {lab=IQ}
-N 3220 1144 3320 1144 {lab=VSS}
-C {devices/iopin.sym} 3540 -60 0 0 {name=p1 lab=G}
-C {devices/ipin.sym} -260 -60 0 0 {name=p2 lab=IQ}
-C {devices/iopin.sym} -260 -20 0 1 {name=p3 lab=VDD}
-C {devices/iopin.sym} -260 20 0 1 {name=p4 lab=VSS}
-C {devices/ipin.sym} -260 60 0 0 {name=p5 lab=F0}
-C {devices/ipin.sym} -260 100 0 0 {name=p6 lab=F1}
-C {devices/ipin.sym} -260 140 0 0 {name=p7 lab=F2}
-C {devices/ipin.sym} -260 180 0 0 {name=p8 lab=Q0}
-C {devices/ipin.sym} -260 220 0 0 {name=p9 lab=Q1}
-C {devices/ipin.sym} -260 260 0 0 {name=p10 lab=Q2}
-C {devices/ipin.sym} -260 300 0 0 {name=p11 lab=Q3}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MF
+T {FOLLOWER AND C1} -560 -520 0 0 0.4 0.4 {layer=4}
+T {C2 AND FREQUENCY BANK} 280 -520 0 0 0.4 0.4 {layer=4}
+T {Q DAC} 1300 -520 0 0 0.4 0.4 {layer=4}
+T {F INVERTERS AND DAC REFERENCE} 2400 -520 0 0 0.4 0.4 {layer=4}
+T {All MIM units are 13.5 x 13.5 um cap_mim_m3_1, one instance each,
+top plate (c0) first. The layout draws exactly these units.} -560 -480 0 0 0.25 0.25 {}
+T {Mf, source follower with its drain on VDD.
+R_neg = gm_f*Lf/(C1 + C2) cancels the loss of Lf.
+Twelve 5 um fingers} 240 -200 0 0 0.25 0.25 {}
+T {C1, 14 units gate to source (5.1 pF).
+Top plates on G, bottom plates on S} -480 90 0 0 0.25 0.25 {}
+T {C2, 2 fixed units
+to VSS} 290 500 0 0 0.25 0.25 {}
+T {Bit 0, 2 units} 410 200 0 0 0.25 0.25 {}
+T {Bit 1, 4 units} 590 200 0 0 0.25 0.25 {}
+T {Bit 2, 8 units} 850 200 0 0 0.25 0.25 {}
+T {Bank switches, 40 um fingers, widths
+scaled with the bit. About 6 ohm against
+150 ohm of bit 0 at 1.44 GHz (Q near 24)} 440 420 0 0 0.25 0.25 {}
+T {Base leg, 14 unit fingers.
+About 0.24 mA at code 0,
+so Mf stays biased} 1300 510 0 0 0.25 0.25 {}
+T {Q legs, 5/10/20/40 unit fingers of
+W = 4, L = 0.5 (about 86 uA per LSB
+at tt, F = 4). The series switches
+sit between the legs and S} 1500 510 0 0 0.25 0.25 {}
+T {Q0} 1570 230 0 0 0.25 0.25 {}
+T {Q1} 1790 230 0 0 0.25 0.25 {}
+T {Q2} 2010 230 0 0 0.25 0.25 {}
+T {Q3} 2230 230 0 0 0.25 0.25 {}
+T {FBk = not Fk} 2440 -120 0 0 0.25 0.25 {}
+T {Reference diode, 11 units of W = 1, L = 0.5} 3140 580 0 0 0.25 0.25 {}
+T {Legs of 2, 4 and 8 units, each on while its
+F bit is low. The reference shrinks as C2 grows,
+so R_neg stays near flat over F} 2540 580 0 0 0.25 0.25 {}
+N -600 -400 180 -400 {lab=VDD}
+N 180 -400 2480 -400 {lab=VDD}
+N 2480 -400 2680 -400 {lab=VDD}
+N 2680 -400 2880 -400 {lab=VDD}
+N -600 -150 -480 -150 {lab=G}
+N -480 -150 -440 -150 {lab=G}
+N -440 -150 -400 -150 {lab=G}
+N -400 -150 -360 -150 {lab=G}
+N -360 -150 -320 -150 {lab=G}
+N -320 -150 -280 -150 {lab=G}
+N -280 -150 -240 -150 {lab=G}
+N -240 -150 -200 -150 {lab=G}
+N -200 -150 -160 -150 {lab=G}
+N -160 -150 -120 -150 {lab=G}
+N -120 -150 -80 -150 {lab=G}
+N -80 -150 -40 -150 {lab=G}
+N -40 -150 0 -150 {lab=G}
+N 0 -150 40 -150 {lab=G}
+N 40 -150 140 -150 {lab=G}
+N -480 -150 -480 -80 {lab=G}
+N -440 -150 -440 -80 {lab=G}
+N -400 -150 -400 -80 {lab=G}
+N -360 -150 -360 -80 {lab=G}
+N -320 -150 -320 -80 {lab=G}
+N -280 -150 -280 -80 {lab=G}
+N -240 -150 -240 -80 {lab=G}
+N -200 -150 -200 -80 {lab=G}
+N -160 -150 -160 -80 {lab=G}
+N -120 -150 -120 -80 {lab=G}
+N -80 -150 -80 -80 {lab=G}
+N -40 -150 -40 -80 {lab=G}
+N 0 -150 0 -80 {lab=G}
+N 40 -150 40 -80 {lab=G}
+N -480 -20 -480 50 {lab=S}
+N -440 -20 -440 50 {lab=S}
+N -400 -20 -400 50 {lab=S}
+N -360 -20 -360 50 {lab=S}
+N -320 -20 -320 50 {lab=S}
+N -280 -20 -280 50 {lab=S}
+N -240 -20 -240 50 {lab=S}
+N -200 -20 -200 50 {lab=S}
+N -160 -20 -160 50 {lab=S}
+N -120 -20 -120 50 {lab=S}
+N -80 -20 -80 50 {lab=S}
+N -40 -20 -40 50 {lab=S}
+N 0 -20 0 50 {lab=S}
+N 40 -20 40 50 {lab=S}
+N -480 50 -440 50 {lab=S}
+N -440 50 -400 50 {lab=S}
+N -400 50 -360 50 {lab=S}
+N -360 50 -320 50 {lab=S}
+N -320 50 -280 50 {lab=S}
+N -280 50 -240 50 {lab=S}
+N -240 50 -200 50 {lab=S}
+N -200 50 -160 50 {lab=S}
+N -160 50 -120 50 {lab=S}
+N -120 50 -80 50 {lab=S}
+N -80 50 -40 50 {lab=S}
+N -40 50 0 50 {lab=S}
+N 0 50 40 50 {lab=S}
+N 40 50 180 50 {lab=S}
+N 180 50 300 50 {lab=S}
+N 300 50 340 50 {lab=S}
+N 340 50 420 50 {lab=S}
+N 420 50 460 50 {lab=S}
+N 460 50 600 50 {lab=S}
+N 600 50 640 50 {lab=S}
+N 640 50 680 50 {lab=S}
+N 680 50 720 50 {lab=S}
+N 720 50 860 50 {lab=S}
+N 860 50 900 50 {lab=S}
+N 900 50 940 50 {lab=S}
+N 940 50 980 50 {lab=S}
+N 980 50 1020 50 {lab=S}
+N 1020 50 1060 50 {lab=S}
+N 1060 50 1100 50 {lab=S}
+N 1100 50 1140 50 {lab=S}
+N 1140 50 1340 50 {lab=S}
+N 1340 50 1540 50 {lab=S}
+N 1540 50 1760 50 {lab=S}
+N 1760 50 1980 50 {lab=S}
+N 1980 50 2200 50 {lab=S}
+N 2200 50 2260 50 {lab=S}
+N 180 -180 180 -400 {lab=VDD}
+N 180 -120 180 50 {lab=S}
+N 180 -150 220 -150 {lab=VSS}
+N 300 50 300 120 {lab=S}
+N 340 50 340 120 {lab=S}
+N 300 180 300 800 {lab=VSS}
+N 340 180 340 800 {lab=VSS}
+N 420 50 420 120 {lab=S}
+N 460 50 460 120 {lab=S}
+N 420 180 420 260 {lab=NB0}
+N 460 180 460 260 {lab=NB0}
+N 420 260 460 260 {lab=NB0}
+N 460 260 500 260 {lab=NB0}
+N 500 260 500 330 {lab=NB0}
+N 500 390 500 800 {lab=VSS}
+N 440 360 460 360 {lab=F0}
+N 500 360 540 360 {lab=VSS}
+N 600 50 600 120 {lab=S}
+N 640 50 640 120 {lab=S}
+N 680 50 680 120 {lab=S}
+N 720 50 720 120 {lab=S}
+N 600 180 600 260 {lab=NB1}
+N 640 180 640 260 {lab=NB1}
+N 680 180 680 260 {lab=NB1}
+N 720 180 720 260 {lab=NB1}
+N 600 260 640 260 {lab=NB1}
+N 640 260 680 260 {lab=NB1}
+N 680 260 720 260 {lab=NB1}
+N 720 260 760 260 {lab=NB1}
+N 760 260 760 330 {lab=NB1}
+N 760 390 760 800 {lab=VSS}
+N 700 360 720 360 {lab=F1}
+N 760 360 800 360 {lab=VSS}
+N 860 50 860 120 {lab=S}
+N 900 50 900 120 {lab=S}
+N 940 50 940 120 {lab=S}
+N 980 50 980 120 {lab=S}
+N 1020 50 1020 120 {lab=S}
+N 1060 50 1060 120 {lab=S}
+N 1100 50 1100 120 {lab=S}
+N 1140 50 1140 120 {lab=S}
+N 860 180 860 260 {lab=NB2}
+N 900 180 900 260 {lab=NB2}
+N 940 180 940 260 {lab=NB2}
+N 980 180 980 260 {lab=NB2}
+N 1020 180 1020 260 {lab=NB2}
+N 1060 180 1060 260 {lab=NB2}
+N 1100 180 1100 260 {lab=NB2}
+N 1140 180 1140 260 {lab=NB2}
+N 860 260 900 260 {lab=NB2}
+N 900 260 940 260 {lab=NB2}
+N 940 260 980 260 {lab=NB2}
+N 980 260 1020 260 {lab=NB2}
+N 1020 260 1060 260 {lab=NB2}
+N 1060 260 1100 260 {lab=NB2}
+N 1100 260 1140 260 {lab=NB2}
+N 1140 260 1180 260 {lab=NB2}
+N 1180 260 1180 330 {lab=NB2}
+N 1180 390 1180 800 {lab=VSS}
+N 1120 360 1140 360 {lab=F2}
+N 1180 360 1220 360 {lab=VSS}
+N 1340 50 1340 420 {lab=S}
+N 1340 480 1340 800 {lab=VSS}
+N 1280 450 1300 450 {lab=IQ}
+N 1340 450 1380 450 {lab=VSS}
+N 1540 50 1540 220 {lab=S}
+N 1480 250 1500 250 {lab=Q0}
+N 1540 250 1580 250 {lab=VSS}
+N 1540 280 1540 350 {lab=NQ0}
+N 1540 350 1540 420 {lab=NQ0}
+N 1540 350 1580 350 {lab=NQ0}
+N 1480 450 1500 450 {lab=IQ}
+N 1540 450 1580 450 {lab=VSS}
+N 1540 480 1540 800 {lab=VSS}
+N 1760 50 1760 220 {lab=S}
+N 1700 250 1720 250 {lab=Q1}
+N 1760 250 1800 250 {lab=VSS}
+N 1760 280 1760 350 {lab=NQ1}
+N 1760 350 1760 420 {lab=NQ1}
+N 1760 350 1800 350 {lab=NQ1}
+N 1700 450 1720 450 {lab=IQ}
+N 1760 450 1800 450 {lab=VSS}
+N 1760 480 1760 800 {lab=VSS}
+N 1980 50 1980 220 {lab=S}
+N 1920 250 1940 250 {lab=Q2}
+N 1980 250 2020 250 {lab=VSS}
+N 1980 280 1980 350 {lab=NQ2}
+N 1980 350 1980 420 {lab=NQ2}
+N 1980 350 2020 350 {lab=NQ2}
+N 1920 450 1940 450 {lab=IQ}
+N 1980 450 2020 450 {lab=VSS}
+N 1980 480 1980 800 {lab=VSS}
+N 2200 50 2200 220 {lab=S}
+N 2140 250 2160 250 {lab=Q3}
+N 2200 250 2240 250 {lab=VSS}
+N 2200 280 2200 350 {lab=NQ3}
+N 2200 350 2200 420 {lab=NQ3}
+N 2200 350 2240 350 {lab=NQ3}
+N 2140 450 2160 450 {lab=IQ}
+N 2200 450 2240 450 {lab=VSS}
+N 2200 480 2200 800 {lab=VSS}
+N 2480 -400 2480 -280 {lab=VDD}
+N 2480 -250 2520 -250 {lab=VDD}
+N 2440 -250 2440 -150 {lab=F0}
+N 2440 -150 2440 -50 {lab=F0}
+N 2400 -150 2440 -150 {lab=F0}
+N 2480 -220 2480 -150 {lab=FB0}
+N 2480 -150 2480 -80 {lab=FB0}
+N 2480 -150 2540 -150 {lab=FB0}
+N 2480 -50 2520 -50 {lab=VSS}
+N 2480 -20 2480 800 {lab=VSS}
+N 2680 -400 2680 -280 {lab=VDD}
+N 2680 -250 2720 -250 {lab=VDD}
+N 2640 -250 2640 -150 {lab=F1}
+N 2640 -150 2640 -50 {lab=F1}
+N 2600 -150 2640 -150 {lab=F1}
+N 2680 -220 2680 -150 {lab=FB1}
+N 2680 -150 2680 -80 {lab=FB1}
+N 2680 -150 2740 -150 {lab=FB1}
+N 2680 -50 2720 -50 {lab=VSS}
+N 2680 -20 2680 800 {lab=VSS}
+N 2880 -400 2880 -280 {lab=VDD}
+N 2880 -250 2920 -250 {lab=VDD}
+N 2840 -250 2840 -150 {lab=F2}
+N 2840 -150 2840 -50 {lab=F2}
+N 2800 -150 2840 -150 {lab=F2}
+N 2880 -220 2880 -150 {lab=FB2}
+N 2880 -150 2880 -80 {lab=FB2}
+N 2880 -150 2940 -150 {lab=FB2}
+N 2880 -50 2920 -50 {lab=VSS}
+N 2880 -20 2880 800 {lab=VSS}
+N 2580 300 2780 300 {lab=IQ}
+N 2780 300 2980 300 {lab=IQ}
+N 2980 300 3140 300 {lab=IQ}
+N 3140 300 3220 300 {lab=IQ}
+N 3220 300 3440 300 {lab=IQ}
+N 2580 300 2580 350 {lab=IQ}
+N 2520 380 2540 380 {lab=FB0}
+N 2580 380 2620 380 {lab=VSS}
+N 2580 410 2580 450 {lab=NR0}
+N 2580 450 2580 490 {lab=NR0}
+N 2580 450 2620 450 {lab=NR0}
+N 2520 520 2540 520 {lab=IQ}
+N 2580 520 2620 520 {lab=VSS}
+N 2580 550 2580 800 {lab=VSS}
+N 2780 300 2780 350 {lab=IQ}
+N 2720 380 2740 380 {lab=FB1}
+N 2780 380 2820 380 {lab=VSS}
+N 2780 410 2780 450 {lab=NR1}
+N 2780 450 2780 490 {lab=NR1}
+N 2780 450 2820 450 {lab=NR1}
+N 2720 520 2740 520 {lab=IQ}
+N 2780 520 2820 520 {lab=VSS}
+N 2780 550 2780 800 {lab=VSS}
+N 2980 300 2980 350 {lab=IQ}
+N 2920 380 2940 380 {lab=FB2}
+N 2980 380 3020 380 {lab=VSS}
+N 2980 410 2980 450 {lab=NR2}
+N 2980 450 2980 490 {lab=NR2}
+N 2980 450 3020 450 {lab=NR2}
+N 2920 520 2940 520 {lab=IQ}
+N 2980 520 3020 520 {lab=VSS}
+N 2980 550 2980 800 {lab=VSS}
+N 3220 300 3220 490 {lab=IQ}
+N 3140 300 3140 520 {lab=IQ}
+N 3140 520 3180 520 {lab=IQ}
+N 3220 520 3260 520 {lab=VSS}
+N 3220 550 3220 800 {lab=VSS}
+N -600 800 300 800 {lab=VSS}
+N 300 800 340 800 {lab=VSS}
+N 340 800 500 800 {lab=VSS}
+N 500 800 760 800 {lab=VSS}
+N 760 800 1180 800 {lab=VSS}
+N 1180 800 1340 800 {lab=VSS}
+N 1340 800 1540 800 {lab=VSS}
+N 1540 800 1760 800 {lab=VSS}
+N 1760 800 1980 800 {lab=VSS}
+N 1980 800 2200 800 {lab=VSS}
+N 2200 800 2480 800 {lab=VSS}
+N 2480 800 2580 800 {lab=VSS}
+N 2580 800 2680 800 {lab=VSS}
+N 2680 800 2780 800 {lab=VSS}
+N 2780 800 2880 800 {lab=VSS}
+N 2880 800 2980 800 {lab=VSS}
+N 2980 800 3220 800 {lab=VSS}
+C {devices/iopin.sym} -600 -150 0 1 {name=p1 lab=G}
+C {devices/ipin.sym} 3440 300 0 1 {name=p2 lab=IQ}
+C {devices/iopin.sym} -600 -400 0 1 {name=p3 lab=VDD}
+C {devices/iopin.sym} -600 800 0 1 {name=p4 lab=VSS}
+C {devices/ipin.sym} -600 300 0 0 {name=p5 lab=F0}
+C {devices/ipin.sym} -600 340 0 0 {name=p6 lab=F1}
+C {devices/ipin.sym} -600 380 0 0 {name=p7 lab=F2}
+C {devices/ipin.sym} -600 440 0 0 {name=p8 lab=Q0}
+C {devices/ipin.sym} -600 480 0 0 {name=p9 lab=Q1}
+C {devices/ipin.sym} -600 520 0 0 {name=p10 lab=Q2}
+C {devices/ipin.sym} -600 560 0 0 {name=p11 lab=Q3}
+C {sky130_fd_pr/nfet_01v8.sym} 160 -150 0 0 {name=MF
 W=60
 L=0.15
 nf=12
@@ -195,44 +332,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -50 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 50 0 1 {name=l2 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} -40 0 0 0 {name=l3 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=24 MF=3 spiceprefix=X}
-C {devices/lab_pin.sym} 0 210 0 1 {name=l5 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 0 310 0 1 {name=l6 sig_type=std_logic lab=S}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 520 0 0 {name=C2 model=cap_mim_m3_1 W=29 L=29 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 0 470 0 1 {name=l7 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 0 570 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CB0 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -50 0 1 {name=l9 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 400 50 0 1 {name=l10 sig_type=std_logic lab=NB0}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MSW0
-W=60
-L=0.15
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 210 0 1 {name=l11 sig_type=std_logic lab=NB0}
-C {devices/lab_pin.sym} 420 310 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 360 260 0 0 {name=l13 sig_type=std_logic lab=F0}
-C {devices/lab_pin.sym} 520 260 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CB1 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -50 0 1 {name=l15 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 800 50 0 1 {name=l16 sig_type=std_logic lab=NB1}
-C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=MSW1
+C {devices/lab_pin.sym} 220 -150 0 1 {name=l1 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -480 -50 0 0 {name=C1_0 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -440 -50 0 0 {name=C1_1 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -50 0 0 {name=C1_2 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -360 -50 0 0 {name=C1_3 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -320 -50 0 0 {name=C1_4 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -280 -50 0 0 {name=C1_5 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -50 0 0 {name=C1_6 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -50 0 0 {name=C1_7 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -160 -50 0 0 {name=C1_8 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -120 -50 0 0 {name=C1_9 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -80 -50 0 0 {name=C1_10 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -40 -50 0 0 {name=C1_11 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -50 0 0 {name=C1_12 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -50 0 0 {name=C1_13 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 50 0 1 {name=l2 sig_type=std_logic lab=S}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=C2_0 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 150 0 0 {name=C2_1 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 150 0 0 {name=CB0_0 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 150 0 0 {name=CB0_1 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 260 0 0 {name=l3 sig_type=std_logic lab=NB0}
+C {sky130_fd_pr/nfet_01v8.sym} 480 360 0 0 {name=MSW0
 W=120
 L=0.15
-nf=8
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -243,17 +367,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 210 0 1 {name=l17 sig_type=std_logic lab=NB1}
-C {devices/lab_pin.sym} 820 310 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 760 260 0 0 {name=l19 sig_type=std_logic lab=F1}
-C {devices/lab_pin.sym} 920 260 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CB2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -50 0 1 {name=l21 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 1200 50 0 1 {name=l22 sig_type=std_logic lab=NB2}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=MSW2
+C {devices/lab_pin.sym} 440 360 0 0 {name=l4 sig_type=std_logic lab=F0}
+C {devices/lab_pin.sym} 540 360 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 150 0 0 {name=CB1_0 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 150 0 0 {name=CB1_1 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 150 0 0 {name=CB1_2 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 150 0 0 {name=CB1_3 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 260 0 0 {name=l6 sig_type=std_logic lab=NB1}
+C {sky130_fd_pr/nfet_01v8.sym} 740 360 0 0 {name=MSW1
 W=240
 L=0.15
-nf=16
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -264,32 +388,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 210 0 1 {name=l23 sig_type=std_logic lab=NB2}
-C {devices/lab_pin.sym} 1220 310 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1160 260 0 0 {name=l25 sig_type=std_logic lab=F2}
-C {devices/lab_pin.sym} 1320 260 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MIP0
-W=1
+C {devices/lab_pin.sym} 700 360 0 0 {name=l7 sig_type=std_logic lab=F1}
+C {devices/lab_pin.sym} 800 360 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 150 0 0 {name=CB2_0 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 150 0 0 {name=CB2_1 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 150 0 0 {name=CB2_2 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 150 0 0 {name=CB2_3 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 150 0 0 {name=CB2_4 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 150 0 0 {name=CB2_5 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 150 0 0 {name=CB2_6 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 150 0 0 {name=CB2_7 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 860 260 0 0 {name=l9 sig_type=std_logic lab=NB2}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 360 0 0 {name=MSW2
+W=480
 L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 -50 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1620 50 0 1 {name=l28 sig_type=std_logic lab=FB0}
-C {devices/lab_pin.sym} 1560 0 0 0 {name=l29 sig_type=std_logic lab=F0}
-C {devices/lab_pin.sym} 1720 0 0 1 {name=l30 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=MIN0
-W=0.5
-L=0.15
-nf=1
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -300,94 +413,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 210 0 1 {name=l31 sig_type=std_logic lab=FB0}
-C {devices/lab_pin.sym} 1620 310 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1560 260 0 0 {name=l33 sig_type=std_logic lab=F0}
-C {devices/lab_pin.sym} 1720 260 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MIP1
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2020 -50 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 50 0 1 {name=l36 sig_type=std_logic lab=FB1}
-C {devices/lab_pin.sym} 1960 0 0 0 {name=l37 sig_type=std_logic lab=F1}
-C {devices/lab_pin.sym} 2120 0 0 1 {name=l38 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 260 0 0 {name=MIN1
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2020 210 0 1 {name=l39 sig_type=std_logic lab=FB1}
-C {devices/lab_pin.sym} 2020 310 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1960 260 0 0 {name=l41 sig_type=std_logic lab=F1}
-C {devices/lab_pin.sym} 2120 260 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MIP2
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2420 -50 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2420 50 0 1 {name=l44 sig_type=std_logic lab=FB2}
-C {devices/lab_pin.sym} 2360 0 0 0 {name=l45 sig_type=std_logic lab=F2}
-C {devices/lab_pin.sym} 2520 0 0 1 {name=l46 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 260 0 0 {name=MIN2
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2420 210 0 1 {name=l47 sig_type=std_logic lab=FB2}
-C {devices/lab_pin.sym} 2420 310 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2360 260 0 0 {name=l49 sig_type=std_logic lab=F2}
-C {devices/lab_pin.sym} 2520 260 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2800 0 0 0 {name=CW_G
-m=1
-value=10f}
-C {devices/lab_pin.sym} 2800 -50 0 1 {name=l51 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 2800 50 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3000 0 0 0 {name=CW_S
-m=1
-value=15f}
-C {devices/lab_pin.sym} 3000 -50 0 1 {name=l53 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 3000 50 0 1 {name=l54 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 884 0 0 {name=MR0
-W=14
+C {devices/lab_pin.sym} 1120 360 0 0 {name=l10 sig_type=std_logic lab=F2}
+C {devices/lab_pin.sym} 1220 360 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 450 0 0 {name=MDB
+W=56
 L=0.5
 nf=14
 mult=1
@@ -400,12 +429,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 834 0 1 {name=l55 sig_type=std_logic lab=IQ}
-C {devices/lab_pin.sym} 20 934 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -40 884 0 0 {name=l57 sig_type=std_logic lab=IQ}
-C {devices/lab_pin.sym} 120 884 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 884 0 0 {name=MRS0
-W=1
+C {devices/lab_pin.sym} 1280 450 0 0 {name=l12 sig_type=std_logic lab=IQ}
+C {devices/lab_pin.sym} 1380 450 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 250 0 0 {name=MQS0
+W=12.5
 L=0.15
 nf=1
 mult=1
@@ -418,13 +445,141 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 834 0 1 {name=l59 sig_type=std_logic lab=NR0}
-C {devices/lab_pin.sym} 420 934 0 1 {name=l60 sig_type=std_logic lab=IQ}
-C {devices/lab_pin.sym} 360 884 0 0 {name=l61 sig_type=std_logic lab=FB0}
-C {devices/lab_pin.sym} 520 884 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1144 0 0 {name=MRL0
-W=1
+C {devices/lab_pin.sym} 1480 250 0 0 {name=l14 sig_type=std_logic lab=Q0}
+C {devices/lab_pin.sym} 1580 250 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 350 0 1 {name=l16 sig_type=std_logic lab=NQ0}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 450 0 0 {name=MQ0
+W=20
 L=0.5
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 450 0 0 {name=l17 sig_type=std_logic lab=IQ}
+C {devices/lab_pin.sym} 1580 450 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 250 0 0 {name=MQS1
+W=25
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 250 0 0 {name=l19 sig_type=std_logic lab=Q1}
+C {devices/lab_pin.sym} 1800 250 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 350 0 1 {name=l21 sig_type=std_logic lab=NQ1}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 450 0 0 {name=MQ1
+W=40
+L=0.5
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 450 0 0 {name=l22 sig_type=std_logic lab=IQ}
+C {devices/lab_pin.sym} 1800 450 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 250 0 0 {name=MQS2
+W=50
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 250 0 0 {name=l24 sig_type=std_logic lab=Q2}
+C {devices/lab_pin.sym} 2020 250 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 350 0 1 {name=l26 sig_type=std_logic lab=NQ2}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 450 0 0 {name=MQ2
+W=80
+L=0.5
+nf=20
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 450 0 0 {name=l27 sig_type=std_logic lab=IQ}
+C {devices/lab_pin.sym} 2020 450 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 250 0 0 {name=MQS3
+W=100
+L=0.15
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2140 250 0 0 {name=l29 sig_type=std_logic lab=Q3}
+C {devices/lab_pin.sym} 2240 250 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2240 350 0 1 {name=l31 sig_type=std_logic lab=NQ3}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 450 0 0 {name=MQ3
+W=160
+L=0.5
+nf=40
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2140 450 0 0 {name=l32 sig_type=std_logic lab=IQ}
+C {devices/lab_pin.sym} 2240 450 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2460 -250 0 0 {name=MIP0
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2460 -50 0 0 {name=MIN0
+W=0.5
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -436,11 +591,75 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 1094 0 1 {name=l63 sig_type=std_logic lab=NR0}
-C {devices/lab_pin.sym} 420 1194 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 360 1144 0 0 {name=l65 sig_type=std_logic lab=IQ}
-C {devices/lab_pin.sym} 520 1144 0 1 {name=l66 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 884 0 0 {name=MRS1
+C {devices/lab_pin.sym} 2400 -150 0 0 {name=l34 sig_type=std_logic lab=F0}
+C {devices/lab_pin.sym} 2540 -150 0 1 {name=l35 sig_type=std_logic lab=FB0}
+C {devices/lab_pin.sym} 2520 -250 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2520 -50 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2660 -250 0 0 {name=MIP1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2660 -50 0 0 {name=MIN1
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2600 -150 0 0 {name=l38 sig_type=std_logic lab=F1}
+C {devices/lab_pin.sym} 2740 -150 0 1 {name=l39 sig_type=std_logic lab=FB1}
+C {devices/lab_pin.sym} 2720 -250 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2720 -50 0 1 {name=l41 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2860 -250 0 0 {name=MIP2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 -50 0 0 {name=MIN2
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2800 -150 0 0 {name=l42 sig_type=std_logic lab=F2}
+C {devices/lab_pin.sym} 2940 -150 0 1 {name=l43 sig_type=std_logic lab=FB2}
+C {devices/lab_pin.sym} 2920 -250 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2920 -50 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 380 0 0 {name=MRS0
 W=1
 L=0.15
 nf=1
@@ -454,11 +673,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 834 0 1 {name=l67 sig_type=std_logic lab=NR1}
-C {devices/lab_pin.sym} 820 934 0 1 {name=l68 sig_type=std_logic lab=IQ}
-C {devices/lab_pin.sym} 760 884 0 0 {name=l69 sig_type=std_logic lab=FB1}
-C {devices/lab_pin.sym} 920 884 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1144 0 0 {name=MRL1
+C {devices/lab_pin.sym} 2520 380 0 0 {name=l46 sig_type=std_logic lab=FB0}
+C {devices/lab_pin.sym} 2620 380 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2620 450 0 1 {name=l48 sig_type=std_logic lab=NR0}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 520 0 0 {name=MRL0
 W=2
 L=0.5
 nf=2
@@ -472,11 +690,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 1094 0 1 {name=l71 sig_type=std_logic lab=NR1}
-C {devices/lab_pin.sym} 820 1194 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 760 1144 0 0 {name=l73 sig_type=std_logic lab=IQ}
-C {devices/lab_pin.sym} 920 1144 0 1 {name=l74 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 884 0 0 {name=MRS2
+C {devices/lab_pin.sym} 2520 520 0 0 {name=l49 sig_type=std_logic lab=IQ}
+C {devices/lab_pin.sym} 2620 520 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 380 0 0 {name=MRS1
 W=1
 L=0.15
 nf=1
@@ -490,11 +706,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 834 0 1 {name=l75 sig_type=std_logic lab=NR2}
-C {devices/lab_pin.sym} 1220 934 0 1 {name=l76 sig_type=std_logic lab=IQ}
-C {devices/lab_pin.sym} 1160 884 0 0 {name=l77 sig_type=std_logic lab=FB2}
-C {devices/lab_pin.sym} 1320 884 0 1 {name=l78 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1144 0 0 {name=MRL2
+C {devices/lab_pin.sym} 2720 380 0 0 {name=l51 sig_type=std_logic lab=FB1}
+C {devices/lab_pin.sym} 2820 380 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2820 450 0 1 {name=l53 sig_type=std_logic lab=NR1}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 520 0 0 {name=MRL1
 W=4
 L=0.5
 nf=4
@@ -508,32 +723,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 1094 0 1 {name=l79 sig_type=std_logic lab=NR2}
-C {devices/lab_pin.sym} 1220 1194 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1160 1144 0 0 {name=l81 sig_type=std_logic lab=IQ}
-C {devices/lab_pin.sym} 1320 1144 0 1 {name=l82 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 884 0 0 {name=MDB
-W=68
-L=0.5
-nf=68
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 834 0 1 {name=l83 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 1620 934 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1560 884 0 0 {name=l85 sig_type=std_logic lab=IQ}
-C {devices/lab_pin.sym} 1720 884 0 1 {name=l86 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 884 0 0 {name=MQS0
-W=12.5
+C {devices/lab_pin.sym} 2720 520 0 0 {name=l54 sig_type=std_logic lab=IQ}
+C {devices/lab_pin.sym} 2820 520 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2960 380 0 0 {name=MRS2
+W=1
 L=0.15
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -544,14 +739,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 834 0 1 {name=l87 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 2020 934 0 1 {name=l88 sig_type=std_logic lab=NQ0}
-C {devices/lab_pin.sym} 1960 884 0 0 {name=l89 sig_type=std_logic lab=Q0}
-C {devices/lab_pin.sym} 2120 884 0 1 {name=l90 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1144 0 0 {name=MQ0
-W=25
+C {devices/lab_pin.sym} 2920 380 0 0 {name=l56 sig_type=std_logic lab=FB2}
+C {devices/lab_pin.sym} 3020 380 0 1 {name=l57 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3020 450 0 1 {name=l58 sig_type=std_logic lab=NR2}
+C {sky130_fd_pr/nfet_01v8.sym} 2960 520 0 0 {name=MRL2
+W=8
 L=0.5
-nf=25
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -562,32 +756,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 1094 0 1 {name=l91 sig_type=std_logic lab=NQ0}
-C {devices/lab_pin.sym} 2020 1194 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1960 1144 0 0 {name=l93 sig_type=std_logic lab=IQ}
-C {devices/lab_pin.sym} 2120 1144 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 884 0 0 {name=MQS1
-W=25
-L=0.15
-nf=5
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2420 834 0 1 {name=l95 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 2420 934 0 1 {name=l96 sig_type=std_logic lab=NQ1}
-C {devices/lab_pin.sym} 2360 884 0 0 {name=l97 sig_type=std_logic lab=Q1}
-C {devices/lab_pin.sym} 2520 884 0 1 {name=l98 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1144 0 0 {name=MQ1
-W=50
+C {devices/lab_pin.sym} 2920 520 0 0 {name=l59 sig_type=std_logic lab=IQ}
+C {devices/lab_pin.sym} 3020 520 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 520 0 0 {name=MR0
+W=11
 L=0.5
-nf=50
+nf=11
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -598,79 +772,4 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 1094 0 1 {name=l99 sig_type=std_logic lab=NQ1}
-C {devices/lab_pin.sym} 2420 1194 0 1 {name=l100 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2360 1144 0 0 {name=l101 sig_type=std_logic lab=IQ}
-C {devices/lab_pin.sym} 2520 1144 0 1 {name=l102 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 884 0 0 {name=MQS2
-W=50
-L=0.15
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2820 834 0 1 {name=l103 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 2820 934 0 1 {name=l104 sig_type=std_logic lab=NQ2}
-C {devices/lab_pin.sym} 2760 884 0 0 {name=l105 sig_type=std_logic lab=Q2}
-C {devices/lab_pin.sym} 2920 884 0 1 {name=l106 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1144 0 0 {name=MQ2
-W=100
-L=0.5
-nf=100
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2820 1094 0 1 {name=l107 sig_type=std_logic lab=NQ2}
-C {devices/lab_pin.sym} 2820 1194 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2760 1144 0 0 {name=l109 sig_type=std_logic lab=IQ}
-C {devices/lab_pin.sym} 2920 1144 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 884 0 0 {name=MQS3
-W=100
-L=0.15
-nf=20
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3220 834 0 1 {name=l111 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 3220 934 0 1 {name=l112 sig_type=std_logic lab=NQ3}
-C {devices/lab_pin.sym} 3160 884 0 0 {name=l113 sig_type=std_logic lab=Q3}
-C {devices/lab_pin.sym} 3320 884 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 1144 0 0 {name=MQ3
-W=200
-L=0.5
-nf=200
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3220 1094 0 1 {name=l115 sig_type=std_logic lab=NQ3}
-C {devices/lab_pin.sym} 3220 1194 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3160 1144 0 0 {name=l117 sig_type=std_logic lab=IQ}
-C {devices/lab_pin.sym} 3320 1144 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3260 520 0 1 {name=l61 sig_type=std_logic lab=VSS}
