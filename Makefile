@@ -2,9 +2,11 @@ CELLS := lna_input notch_core lna_output bias_gm decap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/pienotch_lna.toml
+CORE_CONFIG := signoff/notch_core.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all netlists test pytest signoff plots clean
+.PHONY: all netlists layout test pytest signoff plots clean
 
 all: netlists
 	$(PYTHON) -m pienotch.summary $(CONFIG)
@@ -19,13 +21,23 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "$@: incomplete netlist"; rm -f $@; exit 1; }
 
+# Magic exits 0 when its script stops on an error, so the log is checked
+# for one and the GDS for its presence.
+layout: build/layout/notch_core.gds
+
+build/layout/notch_core.gds: layout/notch_core.tcl
+	@rm -rf build/layout && mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/notch_core.tcl < /dev/null > build/magic_layout.log 2>&1
+	@! grep -q '^Error' build/magic_layout.log && test -s $@ || { tail -20 build/magic_layout.log; rm -f $@; echo "$@: layout script failed"; exit 1; }
+
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 clean:
 	rm -rf build
