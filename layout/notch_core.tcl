@@ -438,6 +438,8 @@ foreach k {2 1 0} nf {12 6 3} {
 set bankend [expr {$cursor - 0.8}]
 r m2 173.65 28.5 $bankend 29.5
 via2 174.0 29.0
+tapring 185.3 24.8 [expr {$bankend + 0.8}] 69.1
+v1 185.385 29.0
 foreach net {B0 B1 B2} lo {18.4 20.4 22.4} hi {68.0 70.0 72.0} {
     set xc [dict get $collector $net]
     r m3 [expr {$xc - 0.35}] $lo [expr {$xc + 0.35}] $hi
