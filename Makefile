@@ -5,8 +5,9 @@ CONFIG := signoff/pienotch_lna.toml
 CORE_CONFIG := signoff/notch_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists layout test pytest signoff plots clean
+.PHONY: all netlists layout layout-plot test pytest signoff plots clean
 
 all: netlists
 	$(PYTHON) -m pienotch.summary $(CONFIG)
@@ -29,6 +30,11 @@ build/layout/notch_core.gds: layout/notch_core.tcl
 	@rm -rf build/layout && mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/notch_core.tcl < /dev/null > build/magic_layout.log 2>&1
 	@! grep -q '^Error' build/magic_layout.log && test -s $@ || { tail -20 build/magic_layout.log; rm -f $@; echo "$@: layout script failed"; exit 1; }
+
+layout-plot: doc/plots/notch_core_layout.png
+
+doc/plots/notch_core_layout.png: build/layout/notch_core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
 test: pytest signoff
 
