@@ -11,34 +11,30 @@ T {F INVERTERS AND DAC REFERENCE} 2400 -520 0 0 0.4 0.4 {layer=4}
 T {All MIM units are 13.5 x 13.5 um cap_mim_m3_1, one instance each,
 top plate (c0) first. The layout draws exactly these units.} -560 -480 0 0 0.25 0.25 {}
 T {Mf, source follower with its drain on VDD.
-R_neg = gm_f*Lf/(C1 + C2) cancels the loss of Lf.
-Twelve 5 um fingers} 240 -200 0 0 0.25 0.25 {}
+R_neg = gm_f*Lf/(C1 + C2) cancels part of the loss of Lf.
+Twelve 5 um fingers} 240 -290 0 0 0.25 0.25 {}
 T {C1, 14 units gate to source (5.1 pF).
 Top plates on G, bottom plates on S} -480 90 0 0 0.25 0.25 {}
 T {C2, 2 fixed units
-to VSS} 290 500 0 0 0.25 0.25 {}
-T {Bit 0, 2 units} 410 200 0 0 0.25 0.25 {}
-T {Bit 1, 4 units} 590 200 0 0 0.25 0.25 {}
-T {Bit 2, 8 units} 850 200 0 0 0.25 0.25 {}
+to VSS} 195 560 0 0 0.25 0.25 {}
+T {Bit 0, 2 units} 410 270 0 0 0.25 0.25 {}
+T {Bit 1, 4 units} 590 270 0 0 0.25 0.25 {}
+T {Bit 2, 8 units} 850 270 0 0 0.25 0.25 {}
 T {Bank switches, 40 um fingers, widths
 scaled with the bit. About 6 ohm against
-150 ohm of bit 0 at 1.44 GHz (Q near 24)} 440 420 0 0 0.25 0.25 {}
+150 ohm of bit 0 at 1.44 GHz (Q near 24)} 540 600 0 0 0.25 0.25 {}
 T {Base leg, 14 unit fingers.
 About 0.24 mA at code 0,
-so Mf stays biased} 1300 510 0 0 0.25 0.25 {}
+so Mf stays biased} 1300 -140 0 0 0.25 0.25 {}
 T {Q legs, 5/10/20/40 unit fingers of
 W = 4, L = 0.5 (about 86 uA per LSB
 at tt, F = 4). The series switches
-sit between the legs and S} 1500 510 0 0 0.25 0.25 {}
-T {Q0} 1570 230 0 0 0.25 0.25 {}
-T {Q1} 1790 230 0 0 0.25 0.25 {}
-T {Q2} 2010 230 0 0 0.25 0.25 {}
-T {Q3} 2230 230 0 0 0.25 0.25 {}
-T {FBk = not Fk} 2440 -120 0 0 0.25 0.25 {}
-T {Reference diode, 11 units of W = 1, L = 0.5} 3140 580 0 0 0.25 0.25 {}
+sit between the legs and S} 1560 -140 0 0 0.25 0.25 {}
+T {FBk = not Fk} 2960 -170 0 0 0.25 0.25 {}
+T {Reference diode, 11 units of W = 1, L = 0.5} 3100 830 0 0 0.25 0.25 {}
 T {Legs of 2, 4 and 8 units, each on while its
 F bit is low. The reference shrinks as C2 grows,
-so R_neg stays near flat over F} 2540 580 0 0 0.25 0.25 {}
+so gm_f follows C1 + C2} 2540 830 0 0 0.25 0.25 {}
 N -600 -400 180 -400 {lab=VDD}
 N 180 -400 2480 -400 {lab=VDD}
 N 2480 -400 2680 -400 {lab=VDD}
