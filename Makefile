@@ -41,13 +41,13 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run even when the first one fails.
 signoff: netlists layout
-	signoff run $(CONFIG)
-	signoff run $(CORE_CONFIG)
+	@status=0; signoff run $(CONFIG) || status=1; signoff run $(CORE_CONFIG) || status=1; exit $$status
 
 clean:
 	rm -rf build
 
-plots: netlists
+plots: netlists layout
 	signoff sim $(CONFIG) trim --corner tt
 	$(PYTHON) -m pienotch.plots build/signoff/pienotch_lna.sim.trim/spec/trim/tt doc/plots/s21_s11_tt.png
