@@ -26,8 +26,7 @@ proc place {name device params cx cy} {
 
 # Via stack between two metals, centred on (x, y)
 proc stack {x y from to} {
-    set big [expr {$to == 5}]
-    set half [expr {$big ? 1.0 : 0.35}]
+    set half [expr {$to == 5 ? 1.0 : 0.35}]
     set cut {1 0.2 2 0.2 3 0.25 4 0.7}
     set via {1 via1 2 via2 3 via3 4 via4}
     for {set m $from} {$m <= $to} {incr m} {
@@ -70,8 +69,8 @@ proc tapring {x1 y1 x2 y2} {
 # FINGER GEOMETRY
 # Strip k of an nf-finger device lies at x = (k - nf/2) * pitch from its
 # centre. Fingers of L = 0.15 have their gate contacts alternately at the
-# bottom (even fingers) and top (odd fingers); single fingers have one on top,
-# and then the channel sits 0.155 um below the device centre.
+# bottom (even fingers) and top (odd fingers). A single finger with its
+# contact on top has its channel 0.155 um below the device centre.
 proc pitch {l nf} {expr {$l >= 0.26 ? 0.79 : ($nf > 1 ? 0.48 : 0.44)}}
 proc stripx {cx l nf k} {expr {$cx + ($k - $nf / 2.0) * [pitch $l $nf]}}
 proc fingerx {cx l nf j} {expr {$cx + ($j - ($nf - 1) / 2.0) * [pitch $l $nf]}}
@@ -94,7 +93,7 @@ proc gatebars {cx cy w l nf} {
 }
 
 # Via1 on every even (a) or odd (b) strip at height y, and a metal 2 bar over them
-proc strapbar {cx w l nf parity y height {left 0} {right 0}} {
+proc strapbar {cx l nf parity y height {left 0} {right 0}} {
     set xs {}
     for {set k $parity} {$k <= $nf} {incr k 2} {
         set x [stripx $cx $l $nf $k]
@@ -249,9 +248,9 @@ set xm [ux 4]
 place mf nfet_01v8 {w 5 l 0.15 nf 12 guard 0} $xm $ym
 set gjoin [gatebars $xm $ym 5 0.15 12]
 set last [stripx $xm 0.15 12 12]
-strapbar $xm 5 0.15 12 0 [expr {$ym - 1.2}] 1.0 0 [expr {$sspine - $last - 0.2}]
+strapbar $xm 0.15 12 0 [expr {$ym - 1.2}] 1.0 0 [expr {$sspine - $last - 0.2}]
 set first [stripx $xm 0.15 12 1]
-strapbar $xm 5 0.15 12 1 [expr {$ym + 1.2}] 1.0 [expr {$first - 0.2 - 72.6}] 0
+strapbar $xm 0.15 12 1 [expr {$ym + 1.2}] 1.0 [expr {$first - 0.2 - 72.6}] 0
 stack $gspine $ym 2 5
 r m2 $gspine [expr {$ym - 0.3}] [expr {$gjoin + 0.16}] [expr {$ym + 0.3}]
 v1 $gjoin $ym
@@ -312,8 +311,8 @@ foreach k {0 1 2 3} nf {1 2 4 8} {
     if {$nf == 1} {lappend params topc 1 botc 0}
     place qsw_$k nfet_01v8 $params $cx $cy
     gatebars $cx $cy 12.5 0.15 $nf
-    strapbar $cx 12.5 0.15 $nf 0 [expr {$y0 + [dict get $dactrack NQ$k]}] 0.4
-    strapbar $cx 12.5 0.15 $nf 1 [expr {$y0 + [dict get $dactrack S]}] 0.4
+    strapbar $cx 0.15 $nf 0 [expr {$y0 + [dict get $dactrack NQ$k]}] 0.4
+    strapbar $cx 0.15 $nf 1 [expr {$y0 + [dict get $dactrack S]}] 0.4
     set trackend(NQ$k) [expr {[stripx $cx 0.15 $nf [expr {$nf - ($nf % 2)}]] + 0.2}]
     set trackend(S) [expr {[stripx $cx 0.15 $nf [expr {$nf - 1 + ($nf % 2)}]] + 0.2}]
     set qgate($k) [list $cx [expr {[chan_hi $cy 12.5 $nf] + 0.275}]]
@@ -421,11 +420,11 @@ foreach k {2 1 0} nf {12 6 3} {
     set cx [expr {$cursor + 0.9 + $nf / 2.0 * 0.48}]
     place bsw_$k nfet_01v8 [list w 40 l 0.15 nf $nf guard 0] $cx 48.0
     set jx [gatebars $cx 48.0 40 0.15 $nf]
-    strapbar $cx 40 0.15 $nf 0 29.0 1.0
+    strapbar $cx 0.15 $nf 0 29.0 1.0
     set xc [dict get $collector B$k]
     set yb [dict get $bankbar $k]
     set x1 [stripx $cx 0.15 $nf 1]
-    strapbar $cx 40 0.15 $nf 1 $yb 1.0 [expr {$x1 - 0.2 - $xc + 0.35}] 0
+    strapbar $cx 0.15 $nf 1 $yb 1.0 [expr {$x1 - 0.2 - $xc + 0.35}] 0
     via2 $xc $yb
     r m1 [expr {$jx - 0.15}] 26.5 [expr {$jx + 0.15}] 27.7
     stack $jx 26.2 1 3
