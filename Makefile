@@ -2,9 +2,12 @@ CELLS := lna_input notch_core lna_output bias_gm decap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/pienotch_lna.toml
+CORE_CONFIG := signoff/notch_core.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists test pytest signoff plots clean
+.PHONY: all netlists layout layout-plot test pytest signoff plots clean
 
 all: netlists
 	$(PYTHON) -m pienotch.summary $(CONFIG)
@@ -19,18 +22,33 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "$@: incomplete netlist"; rm -f $@; exit 1; }
 
+# Magic exits 0 when its script stops on an error, so the log is checked
+# for one and the GDS for its presence.
+layout: build/layout/notch_core.gds
+
+build/layout/notch_core.gds: layout/notch_core.tcl
+	@rm -rf build/layout && mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/notch_core.tcl < /dev/null > build/magic_layout.log 2>&1
+	@! grep -q '^Error' build/magic_layout.log && test -s $@ || { tail -20 build/magic_layout.log; rm -f $@; echo "$@: layout script failed"; exit 1; }
+
+layout-plot: doc/plots/notch_core_layout.png
+
+doc/plots/notch_core_layout.png: build/layout/notch_core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	signoff run $(CONFIG)
+# Both configurations run even when the first one fails.
+signoff: netlists layout
+	@status=0; signoff run $(CONFIG) || status=1; signoff run $(CORE_CONFIG) || status=1; exit $$status
 
 clean:
 	rm -rf build
 
-plots: netlists
+plots: netlists layout
 	signoff sim $(CONFIG) trim --corner tt
 	$(PYTHON) -m pienotch.plots build/signoff/pienotch_lna.sim.trim/spec/trim/tt doc/plots/s21_s11_tt.png
 
