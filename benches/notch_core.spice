@@ -1,13 +1,15 @@
 * notch_core negative resistance at the series resonance of its branch
 .include spice/coil.spice
 .include benches/fixture.spice
+.include build/netlist/bias_gm.spice
 .param fc=4
 
 * The core hangs on X through Lf as in the amplifier. Ld1 feeds X from VDD,
 * and VSENSE takes the branch current, so Ld1 does not enter the reading.
-* IQ is the bias cell's output at tt, fed from an ideal source.
+* The bias cell feeds IQ, as in the amplifier.
 VSUP VDD 0 {vdd}
-IIQ VDD IQ dc 58.4u
+XBIAS VB1 VB2 IQ VDD 0 bias_gm
+.nodeset v(xbias.vn)=0.8 v(xbias.vp)=0.5
 XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 trim_pins fcode={fc} qcode=15
 XLD1 VDD X coil l=6.0n fq=2.44e9
 IAC 0 X dc 0 ac 1
