@@ -10,7 +10,7 @@ T {2 x 30 x 30 um, 3.6 pF DC block. About
 T {About 10 kohm gate feed from VB1,
 costs less than 0.1 dB of NF} -60 335 0 0 0.25 0.25 {}
 T {INPUT DEVICE} 320 -150 0 0 0.4 0.4 {layer=4}
-T {About 43 mS at 4.2 mA (gm/Id near 10),
+T {About 49 mS at 4.8 mA (gm/Id near 10),
 Cgs about 0.14 pF} 340 75 0 0 0.25 0.25 {}
 T {15 x 15 um, 0.45 pF. Cgs + Cex near
 0.6 pF sets the noise and input match
