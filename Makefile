@@ -5,6 +5,7 @@ CONFIG := signoff/pienotch_lna.toml
 CORE_CONFIG := signoff/notch_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
+JOBS ?= 2
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 .PHONY: all netlists layout layout-plot test pytest signoff plots clean
@@ -54,5 +55,5 @@ plots: netlists layout
 
 # Every bench at the crossing corners of benches/crossings.toml, outside CI
 .PHONY: crossings
-crossings: netlists
-	$(PYTHON) -m pienotch.crossings benches/crossings.toml doc/crossings.rst
+crossings: netlists layout
+	$(PYTHON) -m pienotch.crossings benches/crossings.toml doc/crossings.rst --jobs $(JOBS)

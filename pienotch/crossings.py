@@ -14,7 +14,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-JOBS = 2
 
 ROW_LINE = re.compile(r"^row (?P<name>\S+), (?P<status>[^:]+)(?:: (?P<detail>.*))?$", re.MULTILINE)
 LIMIT = re.compile(r"\((?P<limit>at (?:least|most) [^)]*)\)")
@@ -88,20 +87,20 @@ def bench_of(spec: dict) -> str:
 
 # RUNS
 
-def plan(config: Config, out: Path) -> list[Run]:
+def plan(config: Config, out: Path, jobs: int) -> list[Run]:
     runs = []
     nominal = [spec["name"] for spec in config.specs if not spec.get("samples") and bench_of(spec) in config.benches]
     for corner in config.corners:
         name = corner["name"]
         command = ["signoff", "sim", config.path, *config.benches, "--corner", name, "--samples", "0",
-                   "-j", str(JOBS), "--out", str(out / name)]
+                   "-j", str(jobs), "--out", str(out / name)]
         runs.append(Run(name, command, nominal, [name]))
 
     # The file's own rows with samples each get a run of their bench at their corners.
     for spec in config.own_specs:
         if spec.get("samples"):
             corners = spec.get("corners", [])
-            command = ["signoff", "sim", config.path, bench_of(spec), "-j", str(JOBS), "--out", str(out / spec["name"])]
+            command = ["signoff", "sim", config.path, bench_of(spec), "-j", str(jobs), "--out", str(out / spec["name"])]
             if corners:
                 command += ["--corner", ",".join(corners)]
             runs.append(Run(spec["name"], command, [spec["name"]], corners))
@@ -324,13 +323,14 @@ def main(argv: list[str]) -> int:
     parser.add_argument("config", help="configuration that defines the crossing corners")
     parser.add_argument("note", help="reStructuredText file to write")
     parser.add_argument("--out", default="build/cross", help="folder of the runs")
+    parser.add_argument("--jobs", type=int, default=2, help="cores for each signoff sim")
     parser.add_argument("--reuse", action="store_true", help="write the note from the runs already in --out")
     options = parser.parse_args(argv)
 
     config = read_config(options.config)
     out = ROOT / options.out
     out.mkdir(parents=True, exist_ok=True)
-    runs = plan(config, Path(options.out))
+    runs = plan(config, Path(options.out), options.jobs)
     for run in runs:
         if not options.reuse:
             execute(run, out)
