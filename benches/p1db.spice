@@ -2,7 +2,7 @@
 .include spice/coil.spice
 .include spice/pienotch_lna.spice
 .include benches/fixture.spice
-.param fc=4 qc=8 pin=-40
+.param fc=3 qc=8 pin=-40
 
 VSUP SUPPLY 0 {vdd}
 XBOND SUPPLY VDD bond_wire

@@ -78,3 +78,130 @@ W = 48 to W = 56 (M1 at 4.2 mA at tt), which gives 4.86 dB at ss_hot and
 3.13 dB at tt for 0.5 mA more supply current (7.97 mA at Q = 15). W = 64 gave
 4.67 dB for 8.46 mA and was not taken. The margin at ss_hot is small and is
 looked at again when the corners are closed.
+
+Bias core headroom
+------------------
+
+At 1.71 V and 85 C with the resistors low, the first constant-gm core left
+saturation. At ss its PMOS diode took 1.39 V at 45 uA, VP sat at 0.32 V and
+MN2 was out of saturation, so the 100 us ramp settled in 8.9 us (ss) and
+8.0 us (ff) against 5 us. Even at tt the core current moved 1.7% (-20 C) and
+2.5% (85 C) between 1.62 and 1.89 V. We tried, with the whole amplifier in
+the bench fixture:
+
+- L = 8 for the whole core at the same W/L, which changed nothing (1.6% from
+  1.71 to 1.89 V at tt);
+- a low-Vt PMOS mirror, which freed about 0.5 V of headroom but left a slope
+  of about 0.7% per 100 mV, set by MN2's drain conductance (4.8 %/V, and
+  no length takes an NMOS here below about 2 %/V);
+- K = 16 without a cascode (0.7 to 0.8%), and a cascode on the K units with
+  its own bias (0.61% at K = 4, 0.41% at K = 8, 0.27% at K = 16);
+- an L = 8 mirror, which put about 35 pF on VP. The start-up kick then
+  overshot by about 40% and Mf's current was still 4 to 7% off 1 us into the
+  ramp bench.
+
+The core now has a low-Vt PMOS mirror at L = 4, K = 16 separate units of MN1
+under the cascode MN2C, whose gate bias comes from a quarter of the core
+current into a narrow diode. The worst change from 1.62 to 1.89 V is 0.44%
+(ss with resistors low, 85 C) and start-up takes at most 0.37 us, over the
+four corners and the crossings.
+
+Noise figure at ss_hot, second pass
+-----------------------------------
+
+At 4.86 dB, ss_hot had 0.14 dB of margin, and a mismatch run put half of its
+samples over 5 dB. A per-device ``.noise`` split gave F - 1 at ss_hot as M1
+0.74, stage 2 0.51, Lg 0.41 and RX 0.13 (tt: 0.36, 0.17, 0.28 and 0.09). M1
+ran 14% below its tt current at ss_hot. About 6% of that is the core current
+(RCORE 16% high), and the rest is M1's drain sitting at VDD minus M2's VGS
+while its diode replica MR1 sits at its own VGS. No resistor type of the kit
+avoids the drop (from tt to ss_hot res_high_po rises 16%, res_generic_po 25%
+and res_generic_nd 14%), and holding M1 at its tt current would still give
+about 4.64 dB. So M1 needs more current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - MP3 against the core branch
+     - nf at ss_hot (dB)
+   * - 1.75
+     - 4.89
+   * - 2.0
+     - 4.70
+   * - 2.25
+     - 4.54
+   * - 2.5
+     - 4.42
+
+We took 2.25 (M1 at 4.8 mA at tt, supply current 8.96 mA at tt), since 2.5
+costs about 0.45 mA more. These figures come from ngspice runs of the whole
+amplifier with the new bias core, outside signoff.
+
+Frequency bank out of range
+---------------------------
+
+On the first cut, trim picked F = 0 at ss_hot and ss_cold and F = 7 at
+ff_cold. At F = 4 the notch sat at 1.35 GHz at ss and 1.54 GHz at ff against
+1.44 GHz at tt, so the capacitor corners alone move it by about 6.5% each
+way, and the seven steps of the first bank (C2 of 3.4 pF plus 1, 2 and 4
+units) spanned only 11%. Because C1 is in series, each added unit of C2
+moves the notch less than the one before, so the top codes crowd together.
+We swept variants on the schematic with trim at tt, ss_hot and ff_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - C1, C2 fixed, bank (units)
+     - picks at tt, ss_hot, ff_cold
+     - with 150 fF more at S, 50 fF at G
+   * - 12, 9, 1/2/4 (first cut)
+     - 4, 0, 7
+     -
+   * - 12, 6, 2/4/8
+     - 3, 1, 6
+     - 2, 0, 4 (with 300 fF and 100 fF)
+   * - 16, 4, 1/2/4
+     - 5, 3, 7
+     - 5, 2, 7
+   * - 13, 3, 2/4/8
+     - 4, 2, 7
+     - 3, 2, 6
+   * - 16, 3, 2/4/8
+     - 3, 2, 5
+     - 2, 1, 4
+   * - 14, 2, 2/4/8
+     - 4, 3, 6
+     -
+
+We took 14, 2 and 2/4/8. A larger C1 makes the series capacitance follow C2
+more closely, which spreads the top codes, and the small fixed C2 raises the
+centre ahead of the extraction. On the extracted core trim picks F = 3 at
+tt, 2 at ss_hot and ss_cold and 5 at ff_cold.
+
+Drawing the core
+----------------
+
+- Magic's ``gencell`` silently drops a new instance that lands exactly on an
+  identical one, and 59 of the 60 unit capacitors vanished. The script now
+  makes each device away from the layout and then moves it into place.
+- Magic in batch mode exits 0 after a Tcl error, so ``make layout`` checks
+  its log for errors and the GDS for its presence.
+- A via2 under a MIM capacitor breaks capm.8, so the bottom-plate vias sit
+  beside each unit.
+- The 40 um bank switches needed a substrate tap ring of their own (LU.2).
+
+Negative resistance against F
+-----------------------------
+
+The F bits switch legs of the DAC reference so that gm_f follows C1 + C2,
+but R_neg at Q = 15 still rises from 1.3 ohm at F = 0 to 5.3 ohm at F = 7 at
+tt on the extracted core (the ``core`` bench of signoff/notch_core.toml). The
+gm_f term itself tracks. What does not is the conductance at S (Mf's body
+effect, about 1.1 mS, its drain conductance and the DAC's output), which
+turns into series loss as 1/C2 squared and weighs most at F = 0, where C2 is
+smallest. On the schematic with the legs held on (constant DAC current)
+R_neg runs from 1.8 to 3.7 ohm, so the legs over-compensate above F = 3.
+Trim takes the spread out, and the top code leaves R_neg positive at every
+F code and corner (0.61 ohm at worst, F = 0 at ss_hot and ss_cold), which
+our ``rneg`` row holds. Flattening it needs less conductance at S, not other
+leg sizes, and is left open.

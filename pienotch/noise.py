@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from . import rf, sim
 
-FCODE, QCODE = 4, 8  # the pair that trim picks at tt
+FCODE, QCODE = 3, 8  # the pair that trim picks at tt
 T0_CELSIUS = 16.85
 
 
