@@ -6,6 +6,7 @@ CORE_CONFIG := signoff/notch_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 JOBS ?= 2
+PARALLEL ?= 1
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 .PHONY: all netlists layout layout-plot test pytest signoff plots clean
@@ -56,4 +57,4 @@ plots: netlists layout
 # Every bench at the crossing corners of benches/crossings.toml, outside CI
 .PHONY: crossings
 crossings: netlists layout
-	$(PYTHON) -m pienotch.crossings benches/crossings.toml doc/crossings.rst --jobs $(JOBS)
+	$(PYTHON) -m pienotch.crossings benches/crossings.toml doc/crossings.rst --jobs $(JOBS) --parallel $(PARALLEL)

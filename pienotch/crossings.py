@@ -10,6 +10,7 @@ import subprocess
 import sys
 import textwrap
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -324,6 +325,7 @@ def main(argv: list[str]) -> int:
     parser.add_argument("note", help="reStructuredText file to write")
     parser.add_argument("--out", default="build/cross", help="folder of the runs")
     parser.add_argument("--jobs", type=int, default=2, help="cores for each signoff sim")
+    parser.add_argument("--parallel", type=int, default=1, help="signoff sim runs at once")
     parser.add_argument("--reuse", action="store_true", help="write the note from the runs already in --out")
     options = parser.parse_args(argv)
 
@@ -331,9 +333,10 @@ def main(argv: list[str]) -> int:
     out = ROOT / options.out
     out.mkdir(parents=True, exist_ok=True)
     runs = plan(config, Path(options.out), options.jobs)
+    if not options.reuse:
+        with ThreadPoolExecutor(max_workers=options.parallel) as pool:
+            list(pool.map(lambda run: execute(run, out), runs))
     for run in runs:
-        if not options.reuse:
-            execute(run, out)
         load(run, ROOT / options.out)
 
     (ROOT / options.note).write_text(note(config, runs))
