@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 .PHONY: all netlists layout layout-plot test pytest signoff plots clean
 
-all: netlists
+all: netlists layout
 	$(PYTHON) -m pienotch.summary $(CONFIG)
 
 netlists: $(NETLISTS)

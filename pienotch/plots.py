@@ -29,7 +29,7 @@ def main(run: Path, out: Path) -> None:
     axes[1].set_ylabel("S11 (dB)")
     axes[1].set_xlabel("frequency (GHz)")
     axes[0].legend(loc="lower right")
-    axes[0].set_title("pienotch-lna at tt, schematic netlists (trim bench, signoff sim)", fontsize=9)
+    axes[0].set_title("pienotch-lna at tt, notch core extracted (trim bench, signoff sim)", fontsize=9)
     figure.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out, dpi=100)

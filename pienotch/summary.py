@@ -30,7 +30,7 @@ def figures(config: str, bench: str) -> dict[str, str]:
 
 def main(config: str) -> None:
     values = {bench: figures(config, bench) for bench in sorted({row[0] for row in ROWS})}
-    print(f"{'figure at tt (schematic)':52} {'value':>10}")
+    print(f"{'figure at tt (notch core extracted)':52} {'value':>10}")
     for bench, name, label, unit in ROWS:
         print(f"{label:52} {values[bench][name]:>10} {unit}")
 
