@@ -51,8 +51,8 @@ clean:
 	rm -rf build
 
 plots: netlists layout
-	signoff sim $(CONFIG) trim --corner tt
-	$(PYTHON) -m pienotch.plots build/signoff/pienotch_lna.sim.trim/spec/trim/tt doc/plots/s21_s11_tt.png
+	signoff sim $(CONFIG) trim --corner tt --samples 0 --out build/plots
+	$(PYTHON) -m pienotch.plots build/plots/spec/trim/tt doc/plots/s21_s11_tt.png
 
 # Every bench at the crossing corners of benches/crossings.toml, outside CI
 .PHONY: crossings

@@ -15,7 +15,10 @@ from .rawfile import read_plot  # noqa: E402
 
 
 def main(run: Path, out: Path) -> None:
-    trimmed, default = read_plot(run / "own0.raw"), read_plot(run / "own1.raw")
+    # The trim bench sweeps the trimmed pair first and the untrimmed pair second,
+    # and only once when trim keeps the untrimmed pair.
+    trimmed = read_plot(run / "own_0.raw")
+    default = read_plot(run / "own_1.raw") if (run / "own_1.raw").exists() else trimmed
     figure, axes = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for plot, label in ((trimmed, "after trim"), (default, "F = 4, Q = 0")):
         freq = plot.scale / 1e9
