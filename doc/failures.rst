@@ -202,6 +202,6 @@ turns into series loss as 1/C2 squared and weighs most at F = 0, where C2 is
 smallest. On the schematic with the legs held on (constant DAC current)
 R_neg runs from 1.8 to 3.7 ohm, so the legs over-compensate above F = 3.
 Trim takes the spread out, and the top code leaves R_neg positive at every
-F code and corner (0.61 ohm at worst, F = 0 at ss_hot and ss_cold), which
+F code and corner (0.64 ohm at worst, F = 0 at ss_hot, in CI), which
 our ``rneg`` row holds. Flattening it needs less conductance at S, not other
 leg sizes, and is left open.
