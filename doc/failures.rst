@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was designed, with its cause
-and the fix. Figures are from ngspice runs on the schematic netlists at tt
-unless a corner is named.
+Each entry is a failure met while the design was built, with its cause and
+the fix. Figures are from ngspice runs on the schematic netlists at tt unless
+an entry names a corner or the extracted notch core.
 
 Interstage gain
 ---------------
