@@ -29,8 +29,11 @@ so Mf stays biased} 1300 -140 0 0 0.25 0.25 {}
 T {Q legs, 5/10/20/40 unit fingers of
 W = 4, L = 0.5 (about 86 uA per LSB
 at tt, F = 4). The series switches
-sit between the legs and S} 1560 -140 0 0 0.25 0.25 {}
-T {FBk = not Fk} 2960 -170 0 0 0.25 0.25 {}
+sit between the legs and S, 2.5 um of
+switch per leg finger, so each drops
+a few mV and keeps its leg saturated} 1560 -140 0 0 0.25 0.25 {}
+T {FBk = not Fk. Minimum size, they
+drive only the reference leg switches} 2960 -170 0 0 0.25 0.25 {}
 T {Reference diode, 11 units of W = 1, L = 0.5} 3100 830 0 0 0.25 0.25 {}
 T {Legs of 2, 4 and 8 units, each on while its
 F bit is low. The reference shrinks as C2 grows,

@@ -86,8 +86,8 @@ At 1.71 V and 85 C with the resistors low, the first constant-gm core left
 saturation. At ss its PMOS diode took 1.39 V at 45 uA, VP sat at 0.32 V and
 MN2 was out of saturation, so the 100 us ramp settled in 8.9 us (ss) and
 8.0 us (ff) against 5 us. Even at tt the core current moved 1.7% (-20 C) and
-2.5% (85 C) between 1.62 and 1.89 V. We tried, with the whole amplifier in
-the bench fixture:
+2.5% (85 C) between 1.62 and 1.89 V. We tried, in ngspice runs outside
+signoff with the whole amplifier in the bench fixture:
 
 - L = 8 for the whole core at the same W/L, which changed nothing (1.6% from
   1.71 to 1.89 V at tt);
@@ -104,7 +104,8 @@ The core now has a low-Vt PMOS mirror at L = 4, K = 16 separate units of MN1
 under the cascode MN2C, whose gate bias comes from a quarter of the core
 current into a narrow diode. The worst change from 1.62 to 1.89 V is 0.44%
 (ss with resistors low, 85 C) and start-up takes at most 0.37 us, over the
-four corners and the crossings.
+four corners (``bias_supply`` and ``startup`` in CI) and the crossings
+(``make crossings``).
 
 Noise figure at ss_hot, second pass
 -----------------------------------
@@ -146,7 +147,9 @@ ff_cold. At F = 4 the notch sat at 1.35 GHz at ss and 1.54 GHz at ff against
 way, and the seven steps of the first bank (C2 of 3.4 pF plus 1, 2 and 4
 units) spanned only 11%. Because C1 is in series, each added unit of C2
 moves the notch less than the one before, so the top codes crowd together.
-We swept variants on the schematic with trim at tt, ss_hot and ff_cold:
+We swept variants on the schematic, each a copy of the project with its
+notch_core netlist edited, through ``signoff sim signoff/pienotch_lna.toml
+trim --corner tt,ss_hot,ff_cold --samples 0``:
 
 .. list-table::
    :header-rows: 1
