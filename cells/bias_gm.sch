@@ -39,9 +39,9 @@ T {Keep the core gates quiet.
 A core without start-up
 stays off with these caps} 390 -160 0 0 0.25 0.25 {}
 T {MP3 at 2.25 times the core branch,
-about 4.8 mA in M1 at tt (raised
-from 1.75 for the noise figure at
-ss_hot). MR1 is a diode replica of
+about 4.8 mA in M1 at tt, up from
+1.75 times for the noise figure at
+ss_hot. MR1 is a diode replica of
 M1, W 2.5 of 180 at the same L} 4600 -840 0 0 0.25 0.25 {}
 T {MP4 at 1.5 times the core
 branch. MR2 is a diode replica

@@ -1,4 +1,4 @@
-"""Tests of the drawn leaf sheets: their netlists and their wiring."""
+"""Tests of the drawn leaf sheets, their netlists and their wiring."""
 
 from __future__ import annotations
 
@@ -66,11 +66,12 @@ def test_sheet_netlists_to_reference(cell, tmp_path):
 
 
 def symbol_library() -> list[Path]:
-    folders = [xschemrc().parent]
-    for base in ("/usr/local/share/xschem/xschem_library", "/usr/share/xschem/xschem_library"):
-        if Path(base).is_dir():
-            folders.append(Path(base))
-    return folders
+    # xschem keeps devices/ under share/ beside its own bin/.
+    binary = shutil.which("xschem")
+    if binary is None:
+        pytest.fail("xschem is not on PATH")
+    shared = Path(binary).resolve().parent.parent / "share" / "xschem" / "xschem_library"
+    return [xschemrc().parent, shared]
 
 
 def symbol_pins(reference: str) -> list[tuple[float, float]]:

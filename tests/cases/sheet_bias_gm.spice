@@ -1,6 +1,6 @@
-** Reference for tests/test_sheets.py: xschem's netlist of bias_gm as netlisted from
-** its first-cut sheet, before the sheet was drawn by hand. Written by device_lines()
-** in tests/test_sheets.py (continuations joined, single spaces, sorted).
+** Sorted netlist lines of bias_gm, taken from its first-cut sheet before it was
+** drawn by hand. device_lines() in tests/test_sheets.py wrote them, and the test
+** checks that the drawn sheet netlists to exactly these lines.
 *.PININFO VB1:O VB2:O IQ:O VDD:B VSS:B
 .ends
 .subckt bias_gm VB1 VB2 IQ VDD VSS

@@ -1,6 +1,6 @@
-** Reference for tests/test_sheets.py: xschem's netlist of lna_input as netlisted from
-** its first-cut sheet, before the sheet was drawn by hand. Written by device_lines()
-** in tests/test_sheets.py (continuations joined, single spaces, sorted).
+** Sorted netlist lines of lna_input, taken from its first-cut sheet before it was
+** drawn by hand. device_lines() in tests/test_sheets.py wrote them, and the test
+** checks that the drawn sheet netlists to exactly these lines.
 *.PININFO IN:I SRC:B X:O VB1:I VDD:B VSS:B
 .ends
 .subckt lna_input IN SRC X VB1 VDD VSS

@@ -1,6 +1,6 @@
-** Reference for tests/test_sheets.py: xschem's netlist of lna_output as netlisted from
-** its first-cut sheet, before the sheet was drawn by hand. Written by device_lines()
-** in tests/test_sheets.py (continuations joined, single spaces, sorted).
+** Sorted netlist lines of lna_output, taken from its first-cut sheet before it was
+** drawn by hand. device_lines() in tests/test_sheets.py wrote them, and the test
+** checks that the drawn sheet netlists to exactly these lines.
 *.PININFO IN:I D2:B OUT:O VB2:I VDD:B VSS:B
 .ends
 .subckt lna_output IN D2 OUT VB2 VDD VSS
