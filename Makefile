@@ -58,3 +58,33 @@ plots: netlists layout
 .PHONY: crossings
 crossings: netlists layout
 	$(PYTHON) -m pienotch.crossings benches/crossings.toml doc/crossings.rst --jobs $(JOBS) --parallel $(PARALLEL)
+
+# The datasheet from a finished signoff run, outside CI. MADE_BY names the
+# commit and command of that run, since the generator cannot tell them from its
+# folders. The unbiased core and the supply current at every corner come from
+# benches/datasheet.toml, run here first. CROSS_MADE_BY adds the runs of
+# make crossings in build/cross.
+.PHONY: datasheet datasheet-runs
+DATASHEET_RUN ?= build/signoff/pienotch_lna
+DATASHEET_CORE ?= build/signoff/notch_core
+DATASHEET_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
+DATASHEET_EXTRA := build/datasheet
+DATASHEET_EXTRA_COMMAND = signoff sim benches/datasheet.toml unbiased supply --corner $(DATASHEET_CORNERS) --samples 0 -j $(JOBS) --out $(DATASHEET_EXTRA)
+
+# signoff sim exits non-zero when a row misses at a corner where it is not
+# set (the supply current at ff_cold), so its status is kept in the log and the
+# generator fails on any output that the benches did not leave.
+datasheet-runs: netlists layout
+	@mkdir -p build
+	$(DATASHEET_EXTRA_COMMAND) > $(DATASHEET_EXTRA).log 2>&1; echo "signoff sim exit status $$?" >> $(DATASHEET_EXTRA).log
+	@tail -3 $(DATASHEET_EXTRA).log
+
+datasheet: datasheet-runs
+	@test -n "$(MADE_BY)" || { echo 'name the run: make datasheet MADE_BY="commit abc1234, make test"'; exit 1; }
+	$(PYTHON) -m pienotch.datasheet $(DATASHEET_RUN) --made-by "$(MADE_BY)" \
+	  $(if $(DATASHEET_LOG),--log $(DATASHEET_LOG)) \
+	  $(if $(DATASHEET_CORE),--core $(DATASHEET_CORE)) $(if $(DATASHEET_CORE_LOG),--core-log $(DATASHEET_CORE_LOG)) \
+	  $(if $(CORE_MADE_BY),--core-made-by "$(CORE_MADE_BY)") \
+	  --extra $(DATASHEET_EXTRA) --extra-log $(DATASHEET_EXTRA).log \
+	  --extra-made-by "commit $$(git rev-parse --short HEAD), $(DATASHEET_EXTRA_COMMAND)" \
+	  $(if $(CROSS_MADE_BY),--crossings build/cross --crossings-made-by "$(CROSS_MADE_BY)")

@@ -20,5 +20,10 @@ let s22db = db(s_2_2)
 meas sp s21_db find s21db at=2.44g
 meas sp s11_max_db max s11db
 meas sp s22_max_db max s22db
+
+* WIDE SWEEP FOR THE DATASHEET
+set filetype=ascii
+sp lin 251 1.0g 3.5g
+write sparam_wide.raw s_1_1 s_2_1 s_2_2
 .endc
 .end
