@@ -361,7 +361,7 @@ def search_curves(run: Run, corner: str, pair: tuple[int, int]) -> dict:
         depth.append(notch_depth_db(plot))
         rejection.append(rf.least_rejection_db(plot.scale, plot["s_2_1"], band=trim.BAND))
     return {"notch_hz": np.array(notch), "edge": np.array(edge), "depth_db": np.array(depth),
-            "ir_db": np.array(rejection)}
+            "ir_db": np.array(rejection), "step_hz": float(plot.scale[1] - plot.scale[0])}
 
 
 def notch_at(plot) -> tuple[float, bool]:
@@ -467,13 +467,17 @@ def source_of(run: Run, row: Row) -> str:
     return netlist_word(run)
 
 
+def joined(items: list[str]) -> str:
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
 def netlist_text(run: Run) -> str:
     parts = []
     if run.extracted:
-        parts.append(", ".join(run.extracted) + " extracted from its layout (capacitance only)")
+        parts.append(joined(run.extracted) + " extracted from the layout (capacitance only)")
     if run.schematic:
-        parts.append(", ".join(run.schematic) + " on their schematics")
-    return " and ".join(parts) if parts else "no netlist"
+        parts.append(joined(run.schematic) + " on the schematics")
+    return ", with ".join(parts) if parts else "no netlist"
 
 
 def deck_schematics(config: str) -> list[str]:
@@ -622,7 +626,7 @@ def figures_section(sources: Sources) -> list[str]:
     if core is not None:
         extra_cells = [cell for cell in deck_schematics(core.config) if cell not in core.extracted]
         text += (f"The core's own row (run {core.label}) simulates {netlist_text(core)}"
-                 + (f", with {', '.join(extra_cells)} included by its deck from the schematic netlist"
+                 + (f", and {joined(extra_cells)} included by its deck from the schematic netlist"
                     if extra_cells else "") + ". ")
     text += ("The model rows compare the Verilog-A model with the same transistor netlist. "
              "A cell gives the worst figure at that corner, the span of the mismatch samples, "
@@ -686,21 +690,25 @@ def curves_section(sources: Sources, results: list[Trim], out: Path) -> list[str
                     f"trim's sweep. {generated} from the trim bench's search raw files, {where}.")
 
     unbiased = {corner: unbiased_curves(extra, corner, nominal[corner].pair[0]) for corner in main.corner_names}
+    grid_mhz = round(max(curve["step_hz"] for curve in search.values()) / 1e6, 3)
     plots.depth_against_q(search, unbiased, {corner: nominal[corner].pair for corner in search},
                           out / "notch_depth.png", where)
     lines += figure("notch_depth.png",
                     f"Notch depth (S21 at 2.44 GHz over S21 at the notch) and least in-band rejection "
                     f"against the Q code at each corner's trimmed F, at {trim.TRIM_TEMP:g} C and "
-                    f"{trim.TRIM_VDD:g} V. The dashed lines are the same amplifier with its core's IQ "
+                    f"{trim.TRIM_VDD:g} V. The depth is read on trim's {grid_mhz:g} MHz grid, so a sharp notch "
+                    "reads shallower than it is. The dashed lines are the same amplifier with its core's IQ "
                     f"tied to VSS, so Mf and the Q DAC carry no current and the notch is passive. "
                     f"{generated} from the trim bench's search raw files ({where}) and the unbiased "
                     f"bench of run {extra.label}.")
 
     compression = compression_curves(main)
+    pair = deck_pair(main.bench_folder("p1db", main.corner_names[0]))
     plots.compression(compression, out / "compression.png", where)
     lines += figure("compression.png",
                     "Gain of a 2.44 GHz tone against the available input power at each corner, with "
-                    "the input 1 dB compression point marked, at the p1db bench's fixed pair. "
+                    f"the input 1 dB compression point marked, at the p1db bench's fixed pair (F = {pair[0]}, "
+                    f"Q = {pair[1]}). "
                     f"{generated} from the p1db bench's step raw files, {where}.")
 
     margins = loop_margins(main)
