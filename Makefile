@@ -63,12 +63,13 @@ crossings: netlists layout
 # commit and command of that run, since the generator cannot tell them from its
 # folders. The unbiased core and the supply current at every corner come from
 # benches/datasheet.toml, run here first. CROSS_MADE_BY adds the runs of
-# make crossings in build/cross.
+# make crossings in CROSS.
 .PHONY: datasheet datasheet-runs
 DATASHEET_RUN ?= build/signoff/pienotch_lna
 DATASHEET_CORE ?= build/signoff/notch_core
 DATASHEET_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
 DATASHEET_EXTRA := build/datasheet
+CROSS ?= build/cross
 DATASHEET_EXTRA_COMMAND = signoff sim benches/datasheet.toml unbiased supply --corner $(DATASHEET_CORNERS) --samples 0 -j $(JOBS) --out $(DATASHEET_EXTRA)
 
 # signoff sim exits non-zero when a row misses at a corner where it is not
@@ -87,4 +88,4 @@ datasheet: datasheet-runs
 	  $(if $(CORE_MADE_BY),--core-made-by "$(CORE_MADE_BY)") \
 	  --extra $(DATASHEET_EXTRA) --extra-log $(DATASHEET_EXTRA).log \
 	  --extra-made-by "commit $$(git rev-parse --short HEAD), $(DATASHEET_EXTRA_COMMAND)" \
-	  $(if $(CROSS_MADE_BY),--crossings build/cross --crossings-made-by "$(CROSS_MADE_BY)")
+	  $(if $(CROSS_MADE_BY),--crossings $(CROSS) --crossings-made-by "$(CROSS_MADE_BY)")
