@@ -9,9 +9,9 @@ JOBS ?= 2
 PARALLEL ?= 1
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists layout layout-plot test pytest signoff plots clean
+.PHONY: all netlists layout layout-plot model model-records test pytest signoff plots clean
 
-all: netlists layout
+all: netlists layout model
 	$(PYTHON) -m pienotch.summary $(CONFIG)
 
 netlists: $(NETLISTS)
@@ -23,6 +23,12 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x -o build/netlist --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "$@: incomplete netlist"; rm -f $@; exit 1; }
+
+model: build/model/pienotch_lna.osdi
+
+build/model/pienotch_lna.osdi: model/pienotch_lna.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Magic exits 0 when its script stops on an error, so the log is checked
 # for one and the GDS for its presence.
@@ -44,17 +50,17 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run even when the first one fails.
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; signoff run $(CONFIG) || status=1; signoff run $(CORE_CONFIG) || status=1; exit $$status
 
 clean:
 	rm -rf build
 
-plots: netlists layout
+plots: netlists layout model
 	signoff sim $(CONFIG) trim --corner tt --samples 0 --out build/plots
 	$(PYTHON) -m pienotch.plots build/plots/spec/trim/tt doc/plots/s21_s11_tt.png
 
 # Every bench at the crossing corners of benches/crossings.toml, outside CI
 .PHONY: crossings
-crossings: netlists layout
+crossings: netlists layout model
 	$(PYTHON) -m pienotch.crossings benches/crossings.toml doc/crossings.rst --jobs $(JOBS) --parallel $(PARALLEL)
