@@ -11,7 +11,7 @@ electrical RFIN, RFOUT, VDD, VSS, F0, F1, F2, Q0, Q1, Q2, Q3;
 // Internal nodes carry the names of the circuit's nets where it has them.
 electrical lg_loss, in, g1, src, ls_loss, n1, x, ld1_loss;
 electrical lf_loss, gc, s, bank, legs;
-electrical g3, s3, n3, d2, ld2_loss, snub;
+electrical g3, n3, d2, ld2_loss, snub;
 
 branch (RFIN, lg_loss) coil_lg;
 branch (src, ls_loss) coil_ls;
@@ -54,7 +54,6 @@ parameter real cdx = 30f;
 parameter real c_x = 60f;
 
 // NOTCH CORE
-parameter real c_g = 0.1p;                   // G to ground, Mf's Cgd and wiring
 parameter real c1 = 5.4p from (0:inf);
 parameter real c2 = 1.8p from (0:inf);       // fixed part and the bank when all open
 parameter real c_bank = 0.7p from [0:inf);   // one F step, closed switch in series
@@ -73,13 +72,8 @@ parameter real g_x2 = 5m from [0:inf);       // RX to VDD
 parameter real c_x2 = 1.7p from [0:inf);
 parameter real cc = 0.6p from (0:inf);
 parameter real g_b2 = 50u from [0:inf);
-parameter real c_g3 = 0.3p;
-parameter real cgs3 = 0.6p;
-parameter real cgd3 = 40f;
-parameter real gm3 = 0.12 from [0:inf);
-parameter real gds3 = 1u from [0:inf);
-parameter real r3 = 38 from (0:inf);
-parameter real c_s3 = 0;
+parameter real cgd3 = 0.1p;
+parameter real gm3_deg = 25m from [0:inf);   // gm3/(1 + gm3*R3)
 parameter real c_n3 = 0.3p;
 parameter real gm4 = 65m from (0:inf);
 parameter real gds4 = 4m from [0:inf);
@@ -133,7 +127,6 @@ analog begin
     // depends on the trim pins, OpenVAF gave a wrong ac response.
     gm_f = gm_f0 * exp(alpha * ln((q_base + qcode) / (f_base + 7 - fcode)));
     g_s = g_s0 + g_s_ratio * gm_f;
-    I(gc, VSS) <+ c_g * ddt(V(gc, VSS));
     I(gc, s) <+ c1 * ddt(V(gc, s));
     I(VDD, s) <+ gm_f * V(gc, s) + g_s * V(VDD, s);
     I(s, VSS) <+ c2 * ddt(V(s, VSS));
@@ -143,15 +136,13 @@ analog begin
     I(legs, VSS) <+ (qcode * c_leg / tau_leg + 1n) * V(legs, VSS);
 
     // DEGENERATED SECOND STAGE
-    // At low frequency its transconductance is gm3/(1 + gm3*r3).
+    // R3 sets the transconductance, so M3 and R3 are one element. Cc stands for
+    // the divider of Cc and the capacitance from G3 to ground.
     I(x, VDD) <+ g_x2 * V(x, VDD);
     I(x, g3) <+ cc * ddt(V(x, g3));
-    I(g3, VSS) <+ g_b2 * V(g3, VSS) + c_g3 * ddt(V(g3, VSS));
-    I(g3, s3) <+ cgs3 * ddt(V(g3, s3));
+    I(g3, VSS) <+ g_b2 * V(g3, VSS);
     I(g3, n3) <+ cgd3 * ddt(V(g3, n3));
-    I(n3, s3) <+ gm3 * V(g3, s3) + gds3 * V(n3, s3);
-    I(s3, VSS) <+ V(s3, VSS) / r3 + c_s3 * ddt(V(s3, VSS));
-    I(n3, VSS) <+ c_n3 * ddt(V(n3, VSS));
+    I(n3, VSS) <+ gm3_deg * V(g3, VSS) + c_n3 * ddt(V(n3, VSS));
     I(d2, n3) <+ gm4 * V(VDD, n3) + gds4 * V(d2, n3);
     I(d2, VSS) <+ c_d2 * ddt(V(d2, VSS));
 

@@ -135,19 +135,18 @@ def fit_input(freq: np.ndarray, admittance: np.ndarray) -> FitResult:
 # OUTPUT STAGE
 
 def output_network() -> Network:
-    """lna_output between IN, D2 and OUT, with VDD and VB2 at ground."""
+    """lna_output between IN, D2 and OUT, with VDD and VB2 at ground.
+
+    Only what the ports can tell apart is kept: Cc and the capacitance from G3
+    to ground form a divider that no port sweep splits, and with R3 near
+    1/gm3 the degenerated transconductance gm3/(1 + gm3*R3) is one number."""
     return (Network(("IN", "D2", "OUT"))
             .add("G", "IN 0", "g_x2")
             .add("C", "IN 0", "c_x2")
             .add("C", "IN G3", "cc")
             .add("G", "G3 0", "g_b2")
-            .add("C", "G3 0", "c_g3")
-            .add("C", "G3 S3", "cgs3")
             .add("C", "G3 N3", "cgd3")
-            .add("gm", "N3 S3 G3 S3", "gm3")
-            .add("G", "N3 S3", "gds3")
-            .add("R", "S3 0", "r3")
-            .add("C", "S3 0", "c_s3")
+            .add("gm", "N3 0 G3 0", "gm3_deg")
             .add("C", "N3 0", "c_n3")
             .add("gm", "D2 N3 0 N3", "gm4")
             .add("G", "D2 N3", "gds4")
@@ -160,14 +159,9 @@ OUTPUT = [Parameter("g_x2", 5e-3, 1e-5, 0.1),
           Parameter("c_x2", 1.7e-12, 1e-14, 1e-11),
           Parameter("cc", 0.6e-12, 1e-14, 1e-10),
           Parameter("g_b2", 5e-5, 1e-8, 1e-2),
-          Parameter("c_g3", 0.3e-12, -1e-12, 2e-12),
-          Parameter("cgs3", 0.6e-12, 1e-15, 1e-11),
-          Parameter("cgd3", 40e-15, -1e-12, 1e-12),
-          Parameter("gm3", 0.12, 1e-4, 1),
-          Parameter("gds3", 1e-4, 1e-7, 0.1),
-          Parameter("r3", 38.0, 1, 1e4),
-          Parameter("c_s3", 10e-15, -1e-12, 5e-12),
-          Parameter("c_n3", 0.3e-12, -1e-12, 5e-12),
+          Parameter("cgd3", 0.1e-12, 1e-16, 2e-12),
+          Parameter("gm3_deg", 25e-3, 1e-4, 0.5),
+          Parameter("c_n3", 0.3e-12, 1e-16, 5e-12),
           Parameter("gm4", 65e-3, 5e-3, 1),
           Parameter("gds4", 4e-3, 1e-6, 0.1),
           Parameter("c_d2", 60e-15, -1e-12, 5e-12),
@@ -188,19 +182,20 @@ def gm_f(values: dict[str, float], fcode: int, qcode: int) -> float:
 
 
 def core_impedance(freq: np.ndarray, values: dict[str, float], fcode: int, qcode: int) -> np.ndarray:
-    """Impedance at G: c_g across Z_core = 1/y1 + (1 + gm_f/y1)/y2."""
+    """Impedance at G, Z_core = 1/y1 + (1 + gm_f/y1)/y2.
+
+    A capacitance from G to ground is left out: beside C1 and C2 it makes a
+    third capacitor that the eight F codes cannot tell apart from them."""
     jw = 2j * np.pi * np.asarray(freq, dtype=float)
     transconductance = gm_f(values, fcode, qcode)
     y1 = jw * values["c1"]
     y2 = (jw * values["c2"] + values["g_s0"] + values["g_s_ratio"] * transconductance
           + fcode * jw * values["c_bank"] / (1 + jw * values["tau_bank"])
           + qcode * jw * values["c_leg"] / (1 + jw * values["tau_leg"]))
-    z_core = 1 / y1 + (1 + transconductance / y1) / y2
-    return 1 / (jw * values["c_g"] + 1 / z_core)
+    return 1 / y1 + (1 + transconductance / y1) / y2
 
 
-CORE = [Parameter("c_g", 0.1e-12, -1e-12, 2e-12),
-        Parameter("c1", 5.4e-12, 1e-12, 2e-11),
+CORE = [Parameter("c1", 5.4e-12, 1e-12, 2e-11),
         Parameter("c2", 1.8e-12, 1e-13, 1e-11),
         Parameter("c_bank", 0.7e-12, 5e-14, 3e-12),
         Parameter("tau_bank", 5e-12, 1e-15, 2e-10),
@@ -269,7 +264,7 @@ def amplifier_network(values: dict[str, float], fcode: int, qcode: int, bond_l: 
             nodes = ["X", "VDD"]
         network.add(element.kind, " ".join(nodes), element.value)
     (network
-     .add("C", "GC 0", "c_g").add("C", "GC S", "c1").add("gm", "VDD S GC S", "gm_f")
+     .add("C", "GC S", "c1").add("gm", "VDD S GC S", "gm_f")
      .add("G", "S VDD", "g_s").add("C", "S 0", "c2")
      .add("C", "S BANK", "bank_c").add("G", "BANK 0", "bank_g")
      .add("C", "S LEGS", "legs_c").add("G", "LEGS 0", "legs_g")

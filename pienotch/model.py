@@ -246,11 +246,12 @@ def model_sweeps(bench: sim.Bench, header: Path, values: dict[str, float], codes
 # FIGURES
 
 def notch_frequency(freq: np.ndarray, s21: np.ndarray, band: tuple[float, float] = NOTCH_RANGE) -> float:
-    """Frequency of least |S21| in band, refined by a parabola through the three points around it."""
+    """Frequency of least |S21| in band, refined by a parabola through |S21|^2
+    at the three points around it (a zero's |S21|^2 is a parabola near it)."""
     inside = np.flatnonzero((freq >= band[0]) & (freq <= band[1]))
     if len(inside) < 3:
         raise ValueError(f"the sweep has fewer than 3 points in {band[0]:.4g}..{band[1]:.4g} Hz")
-    level = rf.db20(s21[inside])
+    level = np.abs(s21[inside]) ** 2
     lowest = int(np.argmin(level))
     if lowest in (0, len(inside) - 1):
         raise ValueError(f"the notch lies at the edge of {band[0]:.4g}..{band[1]:.4g} Hz, not inside it")

@@ -8,6 +8,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 GROUND = "0"
+INNER_LEAK = 1e-12
 
 
 class FitError(ValueError):
@@ -90,9 +91,12 @@ class Network:
             stamp(a, b, -admittance)
             stamp(b, a, -admittance)
 
-        # Kron reduction onto the ports
+        # Kron reduction onto the ports. A tiny conductance on every inner node
+        # keeps a floating node from making the matrix singular mid-fit.
         ports = [index[port] for port in self.ports]
         inner = [position for position in range(size) if position not in ports]
+        for position in inner:
+            matrix[:, position, position] += INNER_LEAK
         y_pp = matrix[:, ports][:, :, ports]
         if not inner:
             return y_pp
@@ -122,27 +126,33 @@ class FitResult:
 
 
 def fit(parameters: list[Parameter], residual, what: str) -> FitResult:
-    """Least squares on parameters scaled to their start values.
+    """Levenberg-Marquardt on parameters scaled to their start values.
 
-    residual(values) returns (weighted complex residual, weighted complex data),
-    both 1-D, so that the error is in percent of the data's rms size."""
-    scale = np.array([parameter.start for parameter in parameters])
-    low = np.array([parameter.low for parameter in parameters]) / scale
-    high = np.array([parameter.high for parameter in parameters]) / scale
-    low, high = np.minimum(low, high), np.maximum(low, high)
+    A parameter whose lower bound is positive is fitted on a log scale, so it
+    keeps its sign; the others on a linear one. Bounds are plausibility limits:
+    a fit that ends outside them raises FitError. residual(values) returns the
+    weighted complex residual and the weighted complex data, both 1-D, so that
+    the error is in percent of the data's rms size."""
+    start = np.array([parameter.start for parameter in parameters])
+    logarithmic = np.array([parameter.low > 0 for parameter in parameters])
 
     def named(x: np.ndarray) -> dict[str, float]:
-        return {parameter.name: float(value) for parameter, value in zip(parameters, x * scale)}
+        values = np.where(logarithmic, start * np.exp(np.clip(x, -60, 60)), start * x)
+        return {parameter.name: float(value) for parameter, value in zip(parameters, values)}
 
     def flat(x: np.ndarray) -> np.ndarray:
         error, _ = residual(named(x))
         return np.concatenate([error.real, error.imag])
 
-    start = np.ones(len(parameters))
-    if not np.all(np.isfinite(flat(start))):
+    initial = np.where(logarithmic, 0.0, 1.0)
+    if not np.all(np.isfinite(flat(initial))):
         raise FitError(f"{what}: the residual is not finite at the start values")
-    solution = least_squares(flat, start, bounds=(low, high), x_scale="jac", max_nfev=4000)
+    solution = least_squares(flat, initial, method="lm")
     values = named(solution.x)
+    outside = [f"{parameter.name} = {values[parameter.name]:.4g}" for parameter in parameters
+               if not parameter.low <= values[parameter.name] <= parameter.high]
+    if outside:
+        raise FitError(f"{what}: the fit left the plausible range: {', '.join(outside)}")
     error, data = residual(values)
     size = np.sqrt(np.mean(np.abs(data) ** 2))
     if not np.isfinite(size) or size == 0:
