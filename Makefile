@@ -60,6 +60,10 @@ plots: netlists layout model
 	signoff sim $(CONFIG) trim --corner tt --samples 0 --out build/plots
 	$(PYTHON) -m pienotch.plots build/plots/spec/trim/tt doc/plots/s21_s11_tt.png
 
+# The model over temperature and supply at each process corner, outside CI
+model-records: netlists layout model
+	$(PYTHON) -m pienotch.records doc/model_records.rst --jobs 1 --parallel 2
+
 # Every bench at the crossing corners of benches/crossings.toml, outside CI
 .PHONY: crossings
 crossings: netlists layout model

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import json
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -228,14 +229,19 @@ NDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 {MODEL_NAME}
 """
 
 
-def model_sweeps(bench: sim.Bench, header: Path, values: dict[str, float], codes, name: str = "model"):
-    """S21 of the Verilog-A model in the bench fixture at each code pair."""
+def model_sweeps(bench: sim.Bench, values: dict[str, float], codes, name: str = "model"):
+    """S21 of the Verilog-A model in the bench fixture at each code pair.
+
+    The deck leaves out the kit's models, which the model does not use, so a
+    reset between code pairs costs little."""
     (bench.folder / "model_card.spice").write_text(model_card(values))
     control = []
     for index, code in enumerate(codes):
         control += sim.code_control(*code) + [AMP_SWEEP, f"write {name}{index}.raw s_2_1"]
-    text = sim.deck("pienotch-lna Verilog-A model", header, bench.netlist, MODEL_FIXTURE, control)
-    files = sim.run(bench.folder, name, text, [f"{name}{index}.raw" for index in range(len(codes))])
+    lines = ["* pienotch-lna Verilog-A model", f".param vdd={bench.vdd:g}",
+             f".include {sim.ROOT / 'benches' / 'fixture.spice'}", MODEL_FIXTURE,
+             ".control", "set num_threads=1", "set filetype=ascii", *control, ".endc", ".end", ""]
+    files = sim.run(bench.folder, name, "\n".join(lines), [f"{name}{index}.raw" for index in range(len(codes))])
     sweeps = {}
     for code, path in zip(codes, files):
         freq, data = blocks.read_sweep(path, ["s_2_1"])
@@ -310,17 +316,34 @@ def characterise(bench: sim.Bench):
         print(f"fit_err_pct_{block} = {error:.6g}")
     check_fits(errors)
     (bench.folder / "model_values.json").write_text(json.dumps(values, indent=1, sort_keys=True))
-    model = model_sweeps(bench, bench.header, values, codes)
+    model = model_sweeps(bench, values, codes)
     figures = compare(model, transistors)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return values, figures
 
 
-def main() -> int:
-    characterise(sim.bench_from_env())
+def records(bench: sim.Bench, values: dict[str, float]) -> None:
+    """Rejection and gain of the model at every code pair, for the records outside CI."""
+    sweeps = model_sweeps(bench, values, sim.CODES, "pair")
+    table = []
+    for (fcode, qcode), (freq, s21) in sweeps.items():
+        table.append({"f": fcode, "q": qcode, "ir_db": rf.least_rejection_db(freq, s21),
+                      "s21_db": float(rf.db20(rf.value_at(freq, s21, 2.44e9)))})
+    (bench.folder / "records.json").write_text(json.dumps(table, indent=1))
+    best = max(table, key=lambda entry: entry["ir_db"])
+    print(f"model_best_ir_db = {best['ir_db']:.6g}")
+    print(f"model_best_f = {best['f']}")
+    print(f"model_best_q = {best['q']}")
+
+
+def main(argv: list[str]) -> int:
+    bench = sim.bench_from_env()
+    values, _ = characterise(bench)
+    if "--records" in argv:
+        records(bench, values)
     return 0
 
 
 if __name__ == "__main__":
-    sim.command("model", main)
+    sim.command("model", lambda: main(sys.argv[1:]))
