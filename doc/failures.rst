@@ -208,3 +208,23 @@ Trim takes the spread out, and the top code leaves R_neg positive at every
 F code and corner (0.64 ohm at worst, F = 0 at ss_hot, in CI), which
 our ``rneg`` row holds. Flattening it needs less conductance at S, not other
 leg sizes, and is left open.
+
+Verilog-A model
+---------------
+
+- The first model bench put the model's notch at 1.55 GHz for F = 3, Q = 8
+  at tt against 1.435 GHz on the transistors, while the same fitted
+  equations solved as a network in Python gave 1.435 GHz. The cause was
+  OpenVAF: ``pow()`` of a base that depends on the trim pins gave a wrong ac
+  response, although the operating point and the decoded codes were right.
+  gm_f's power law is now written with ``exp`` and ``ln``, and a test
+  compiles the model and compares it with its network equations at four
+  code pairs that set and clear every bit.
+- Some block parameters could not be told apart from the port sweeps, so
+  repeated fits landed on different values with the same response. In
+  lna_output, Cc and a capacitance from G3 to ground form a divider whose
+  parts no port sees, and with R3 near 1/gm3 only gm3/(1 + gm3*R3) is seen.
+  In notch_core, a capacitance from G to ground beside C1 and C2 makes three
+  capacitors that the eight F codes cannot split. We dropped those
+  parameters, so every remaining one is recovered by the fit tests, and the
+  fit error stays at or below 0.53% for every block at the four corners.
