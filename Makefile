@@ -85,7 +85,7 @@ DATASHEET_EXTRA_COMMAND = signoff sim benches/datasheet.toml unbiased supply --c
 # signoff sim exits non-zero when a row misses at a corner where it is not
 # set (the supply current at ff_cold), so its status is kept in the log and the
 # generator fails on any output that the benches did not leave.
-datasheet-runs: netlists layout
+datasheet-runs: netlists layout model
 	@mkdir -p build
 	$(DATASHEET_EXTRA_COMMAND) > $(DATASHEET_EXTRA).log 2>&1; echo "signoff sim exit status $$?" >> $(DATASHEET_EXTRA).log
 	@tail -3 $(DATASHEET_EXTRA).log
