@@ -809,7 +809,31 @@ def designer_section(sources: Sources) -> list[str]:
                  for corner in main.corner_names]
         rows.append([f"``{name}``", meanings.get(name, "printed by the model bench")] + cells)
     lines += list_table(["figure", "meaning"] + main.corner_names, rows)
+
+    # FITTED PARAMETERS
+    lines += heading("Model parameters", "^")
+    lines += paragraph(
+        "The parameters that the model bench fitted at each corner, in SI units, as its model card "
+        "(model_card.spice in the bench's folder) gives them to the module of model/pienotch_lna.va. "
+        f"Generated from run {main.label}.")
+    fitted = {corner: model_values(main.bench_folder(MODEL_BENCH, corner)) for corner in main.corner_names}
+    names = sorted({name for values in fitted.values() for name in values})
+    rows = [[f"``{name}``"] + [f"{fitted[corner][name]:.4g}" if name in fitted[corner] else "no figure"
+                               for corner in main.corner_names] for name in names]
+    lines += list_table(["parameter"] + main.corner_names, rows)
     return lines
+
+
+def model_values(folder: Path) -> dict[str, float]:
+    """The fitted model parameters of one model bench run, or nothing when it did not run."""
+    if not folder.is_dir():
+        return {}
+    path = need(folder / "model_values.json")
+    try:
+        values = json.loads(path.read_text())
+        return {str(name): float(value) for name, value in values.items()}
+    except (ValueError, AttributeError, TypeError) as error:
+        raise DatasheetError(f"{path}: not a table of model parameters ({error})") from None
 
 
 def spread_row(corner: dict, s21: list[float], idd: list[float], label: str) -> list[str]:
