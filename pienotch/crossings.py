@@ -156,16 +156,25 @@ def load(run: Run, out: Path) -> None:
             run.values = list(csv.DictReader(handle))
 
 
+def table_cells(line: str) -> list[str]:
+    """Cells of one Markdown table line. A row's meaning may hold an escaped
+    pipe (|S21 - S21|, written \\|), which is text and not a cell border."""
+    inner = line.strip()
+    inner = inner[1:] if inner.startswith("|") else inner
+    inner = inner[:-1] if inner.endswith("|") and not inner.endswith("\\|") else inner
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", inner)]
+
+
 def read_table(path: Path) -> list[dict]:
     lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
     if len(lines) < 2:
         raise CrossingError(f"{path} holds no table")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = table_cells(lines[0])
     if not {"Worst", "Unit", "Where", "Limit", "Status"} <= set(header):
         raise CrossingError(f"{path}: unexpected header {header}")
     entries = []
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = table_cells(line)
         if len(cells) != len(header):
             raise CrossingError(f"{path}: cannot read '{line}'")
         entries.append(dict(zip(header, cells)))
