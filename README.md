@@ -178,7 +178,14 @@ The model's worst error against the transistors in the CI run of commit
 (ss_hot) and 0.26 dB of least in-band rejection (ff_cold). `make
 model-records` (outside CI) runs the fitted model over all 128 code pairs at
 -20 to 85 C and 1.71, 1.8 and 1.89 V and writes the trim map into
-doc/model_records.rst.
+doc/model_records.rst. Its run on commit c284295 rests on the model at all 45
+conditions (model_notch and model_ir met at each). The model picks F = 3,
+Q = 8 at tt, the pair that the transistor trim picks, with 43.0 dB at 27 C
+and 1.8 V and at least 39.2 dB over the 15 conditions (least at 85 C and
+1.71 V). At ss and ff it picks F = 2, Q = 6 (at least 35.5 dB) and F = 5,
+Q = 6 (at least 39.9 dB): the same F as the transistor trim but a lower Q,
+since the model cannot open the notch loop and ranks pairs by rejection
+alone, without the trim bench's loop-margin guard.
 
 ## Use
 
