@@ -227,4 +227,6 @@ Verilog-A model
   In notch_core, a capacitance from G to ground beside C1 and C2 makes three
   capacitors that the eight F codes cannot split. We dropped those
   parameters, so every remaining one is recovered by the fit tests, and the
-  fit error stays at or below 0.53% for every block at the four corners.
+  fit error stays at or below 0.53% for every block at the four corners
+  (0.527% for the core at worst, in the CI runs of commits 8668b6f and
+  77ca131).
