@@ -5,10 +5,10 @@
 
 VSUP SUPPLY 0 {vdd}
 XBOND SUPPLY VDD bond_wire
-XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 trim_pins fcode=4 qcode=0
+XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 EN LG trim_pins fcode=4 qcode=0
 RSRC RFIN 0 50
 RLOAD RFOUT 0 50
-XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 pienotch_lna
+XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 EN LG pienotch_lna
 
 * The sweep starts from this hint so that it cannot follow a dead core.
 .nodeset v(xdut.xcore.xbias.vn)=0.8 v(xdut.xcore.xbias.vp)=0.8

@@ -6,9 +6,9 @@ L1 SUPPLY mid 1n
 R1 mid VDD 0.2
 .ends bond_wire
 
-* Static trim pins, each tied through 1 kohm to HIGH or to ground. The open
-* side is 1 Tohm, so the same two resistors serve every code.
-.subckt trim_pins HIGH F0 F1 F2 Q0 Q1 Q2 Q3 fcode=4 qcode=0
+* Static trim and mode pins, each tied through 1 kohm to HIGH or to ground.
+* The open side is 1 Tohm, so the same two resistors serve every code.
+.subckt trim_pins HIGH F0 F1 F2 Q0 Q1 Q2 Q3 EN LG fcode=4 qcode=0 en=1 lg=0
 RF0H HIGH F0 {1k+1e12*(1-(fcode-2*floor(fcode/2)))}
 RF0L F0 0 {1k+1e12*(fcode-2*floor(fcode/2))}
 RF1H HIGH F1 {1k+1e12*(1-(floor(fcode/2)-2*floor(fcode/4)))}
@@ -23,4 +23,8 @@ RQ2H HIGH Q2 {1k+1e12*(1-(floor(qcode/4)-2*floor(qcode/8)))}
 RQ2L Q2 0 {1k+1e12*(floor(qcode/4)-2*floor(qcode/8))}
 RQ3H HIGH Q3 {1k+1e12*(1-(floor(qcode/8)))}
 RQ3L Q3 0 {1k+1e12*(floor(qcode/8))}
+RENH HIGH EN {1k+1e12*(1-en)}
+RENL EN 0 {1k+1e12*en}
+RLGH HIGH LG {1k+1e12*(1-lg)}
+RLGL LG 0 {1k+1e12*lg}
 .ends trim_pins

@@ -6,14 +6,14 @@
 
 VSUP SUPPLY 0 PWL(0 0 100n {vdd})
 XBOND SUPPLY VDD bond_wire
-XPINS SUPPLY F0 F1 F2 Q0 Q1 Q2 Q3 trim_pins fcode={fc} qcode={qc}
+XPINS SUPPLY F0 F1 F2 Q0 Q1 Q2 Q3 EN LG trim_pins fcode={fc} qcode={qc}
 
 * -40 dBm available from the 50-ohm source, switched on at 1 us once the bias
 * has settled. The gain is read over the last 200 cycles.
 VSRC EMF 0 dc 0 sin(0 6.3246m 2.44g 1u)
 RSRC EMF RFIN 50
 RLOAD RFOUT 0 50
-XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 pienotch_lna
+XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 EN LG pienotch_lna
 
 .control
 set num_threads=1

@@ -6,13 +6,13 @@
 
 VSUP SUPPLY 0 {vdd}
 XBOND SUPPLY VDD bond_wire
-XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 trim_pins fcode={fc} qcode={qc}
+XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 EN LG trim_pins fcode={fc} qcode={qc}
 
 * The EMF gives the available power pin (dBm) into the 50-ohm source.
 VSRC EMF 0 dc 0 sin(0 {sqrt(8*50*1e-3*pow(10, pin/10))} 2.44g)
 RSRC EMF RFIN 50
 RLOAD RFOUT 0 50
-XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 pienotch_lna
+XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 EN LG pienotch_lna
 
 * Each step starts from the working point and runs 60 ns, so the coupling
 * networks settle before the last 20 cycles are taken for the tone.

@@ -6,10 +6,10 @@
 
 VSUP SUPPLY 0 PWL(0 {held*vdd} 100n {vdd})
 XBOND SUPPLY VDD bond_wire
-XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 trim_pins fcode={fc} qcode=15
+XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 EN LG trim_pins fcode={fc} qcode=15
 RSRC RFIN 0 50
 RLOAD RFOUT 0 50
-XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 pienotch_lna
+XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 EN LG pienotch_lna
 .nodeset v(xdut.xcore.xbias.vn)=0.8 v(xdut.xcore.xbias.vp)=0.5
 
 * The ring is read across Lf, which carries no bias drift. Mf must also carry

@@ -6,10 +6,10 @@
 
 VSUP SUPPLY 0 {vdd}
 XBOND SUPPLY VDD bond_wire
-XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 trim_pins fcode={fc} qcode={qc}
+XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 EN LG trim_pins fcode={fc} qcode={qc}
 VP1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 VP2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
-XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 pienotch_lna
+XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 EN LG pienotch_lna
 
 .control
 set num_threads=1

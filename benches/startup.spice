@@ -6,10 +6,10 @@
 
 VSUP SUPPLY 0 PWL(0 {held*vdd} {tr} {vdd})
 XBOND SUPPLY VDD bond_wire
-XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 trim_pins fcode=4 qcode=0
+XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 EN LG trim_pins fcode=4 qcode=0
 RSRC RFIN 0 50
 RLOAD RFOUT 0 50
-XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 pienotch_lna
+XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 EN LG pienotch_lna
 
 * The core current is read as the voltage across its resistor RCORE, so the
 * figure follows the bias core itself and not the supply-dependent loads.

@@ -1,14 +1,14 @@
-* pienotch-lna supply current at the highest Q code
+* pienotch-lna supply current at the highest Q code and the largest DAC reference ratio
 .include spice/coil.spice
 .include spice/pienotch_lna.spice
 .include benches/fixture.spice
 
 VSUP SUPPLY 0 PWL(0 0 100n {vdd})
 XBOND SUPPLY VDD bond_wire
-XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 trim_pins fcode=4 qcode=15
+XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 EN LG trim_pins fcode=7 qcode=15
 RSRC RFIN 0 50
 RLOAD RFOUT 0 50
-XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 pienotch_lna
+XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 EN LG pienotch_lna
 
 .control
 set num_threads=1

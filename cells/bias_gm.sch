@@ -888,3 +888,4 @@ value=20f}
 C {devices/capa.sym} 3980 -350 0 0 {name=CW_VNC
 m=1
 value=5f}
+C {devices/ipin.sym} -1000 -800 0 0 {name=p6 lab=EN}

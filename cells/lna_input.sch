@@ -110,3 +110,4 @@ value=5f}
 C {devices/capa.sym} 800 -170 0 0 {name=CW_X
 m=1
 value=10f}
+C {devices/ipin.sym} -480 -500 0 0 {name=p7 lab=LG}

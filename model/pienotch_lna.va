@@ -3,10 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module pienotch_lna(RFIN, RFOUT, VDD, VSS, F0, F1, F2, Q0, Q1, Q2, Q3);
+module pienotch_lna(RFIN, RFOUT, VDD, VSS, F0, F1, F2, Q0, Q1, Q2, Q3, EN, LG);
 inout RFIN, RFOUT, VDD, VSS;
-input F0, F1, F2, Q0, Q1, Q2, Q3;
-electrical RFIN, RFOUT, VDD, VSS, F0, F1, F2, Q0, Q1, Q2, Q3;
+input F0, F1, F2, Q0, Q1, Q2, Q3, EN, LG;
+electrical RFIN, RFOUT, VDD, VSS, F0, F1, F2, Q0, Q1, Q2, Q3, EN, LG;
 
 // Internal nodes carry the names of the circuit's nets where it has them.
 electrical lg_loss, in, g1, src, ls_loss, n1, x, ld1_loss;

@@ -102,15 +102,15 @@ def block_body(point: dict[str, float], coils: dict[str, Coil]) -> str:
     lines = [
         ".param a1=1 a2=0 a3=0",
         f"VSUP VDD 0 {point['vdd']:.6g}",
-        "XBIAS VB1 VB2 IQ VDD 0 bias_gm",
-        f"XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 trim_pins fcode={FIXED[0]} qcode={FIXED[1]}",
+        "XBIAS VB1 VB2 IQ VDD 0 VDD bias_gm",
+        f"XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 EN LG trim_pins fcode={FIXED[0]} qcode={FIXED[1]}",
         f"VCORE G 0 dc {point['g']:.6g}",
         "XNC G IQ VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 notch_core",
         "",
         "VI1 IN1 0 dc 0 ac {a1}",
         f"VI2 SRC1 0 dc {point['src']:.6g} ac {{a2}}",
         f"VI3 X1 0 dc {point['x']:.6g} ac {{a3}}",
-        "XIN IN1 SRC1 X1 VB1 VDD 0 lna_input",
+        "XIN IN1 SRC1 X1 VB1 VDD 0 0 lna_input",
         "",
         f"VO1 X2 0 dc {point['x']:.6g} ac {{a1}}",
         f"VO2 D22 0 dc {point['d2']:.6g} ac {{a2}}",
@@ -161,8 +161,8 @@ def core_sweeps(bench: sim.Bench, point: dict[str, float]):
     body = "\n".join([
         ".param fc=0 qc=0",
         f"VSUP VDD 0 {point['vdd']:.6g}",
-        "XBIAS VB1 VB2 IQ VDD 0 bias_gm",
-        "XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 trim_pins fcode={fc} qcode={qc}",
+        "XBIAS VB1 VB2 IQ VDD 0 VDD bias_gm",
+        "XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 EN LG trim_pins fcode={fc} qcode={qc}",
         f"VCORE G 0 dc {point['g']:.6g} ac 1",
         "XNC G IQ VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 notch_core",
     ])
@@ -222,10 +222,10 @@ MODEL_FIXTURE = f"""
 .include model_card.spice
 VSUP SUPPLY 0 {{vdd}}
 XBOND SUPPLY VDD bond_wire
-XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 trim_pins fcode={{fc}} qcode={{qc}}
+XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 EN LG trim_pins fcode={{fc}} qcode={{qc}}
 VP1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 VP2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
-NDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 {MODEL_NAME}
+NDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 EN LG {MODEL_NAME}
 """
 
 

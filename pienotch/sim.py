@@ -105,10 +105,10 @@ TWO_PORT = """
 .param fc=4 qc=0
 VSUP SUPPLY 0 {vdd}
 XBOND SUPPLY VDD bond_wire
-XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 trim_pins fcode={fc} qcode={qc}
+XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 EN LG trim_pins fcode={fc} qcode={qc}
 VP1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 VP2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
-XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 pienotch_lna
+XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 EN LG pienotch_lna
 """
 
 # Two copies opened between Lf and node X: one driven at X (the rest of the
@@ -118,19 +118,19 @@ LOOP = """
 .param fc=4 qc=0
 VSUPR SUPPLYR 0 {vdd}
 XBONDR SUPPLYR VDDR bond_wire
-XPINSR VDDR FR0 FR1 FR2 QR0 QR1 QR2 QR3 trim_pins fcode={fc} qcode={qc}
+XPINSR VDDR FR0 FR1 FR2 QR0 QR1 QR2 QR3 ENR LGR trim_pins fcode={fc} qcode={qc}
 RSRCR RFINR 0 50
 RLOADR RFOUTR 0 50
-XREST RFINR RFOUTR VDDR 0 FR0 FR1 FR2 QR0 QR1 QR2 QR3 XR LFXR pienotch_lna_split
+XREST RFINR RFOUTR VDDR 0 FR0 FR1 FR2 QR0 QR1 QR2 QR3 ENR LGR XR LFXR pienotch_lna_split
 LCHOKER XR LFXR 1
 IREST 0 XR dc 0 ac 1
 
 VSUPB SUPPLYB 0 {vdd}
 XBONDB SUPPLYB VDDB bond_wire
-XPINSB VDDB FB0 FB1 FB2 QB0 QB1 QB2 QB3 trim_pins fcode={fc} qcode={qc}
+XPINSB VDDB FB0 FB1 FB2 QB0 QB1 QB2 QB3 ENB LGB trim_pins fcode={fc} qcode={qc}
 RSRCB RFINB 0 50
 RLOADB RFOUTB 0 50
-XBRANCH RFINB RFOUTB VDDB 0 FB0 FB1 FB2 QB0 QB1 QB2 QB3 XB LFXB pienotch_lna_split
+XBRANCH RFINB RFOUTB VDDB 0 FB0 FB1 FB2 QB0 QB1 QB2 QB3 ENB LGB XB LFXB pienotch_lna_split
 LCHOKEB XB LFXB 1
 IBRANCH 0 LFXB dc 0 ac 1
 """

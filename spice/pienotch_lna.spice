@@ -1,12 +1,12 @@
 * pienotch-lna top level
 
-.subckt pienotch_lna RFIN RFOUT VDD VSS F0 F1 F2 Q0 Q1 Q2 Q3
-XCORE RFIN RFOUT VDD VSS F0 F1 F2 Q0 Q1 Q2 Q3 X X pienotch_lna_split
+.subckt pienotch_lna RFIN RFOUT VDD VSS F0 F1 F2 Q0 Q1 Q2 Q3 EN LG
+XCORE RFIN RFOUT VDD VSS F0 F1 F2 Q0 Q1 Q2 Q3 EN LG X X pienotch_lna_split
 .ends pienotch_lna
 
 * The notch branch ends at LFX, so the stability bench can open the loop
 * between Lf and node X. Every product use ties LFX to X.
-.subckt pienotch_lna_split RFIN RFOUT VDD VSS F0 F1 F2 Q0 Q1 Q2 Q3 X LFX
+.subckt pienotch_lna_split RFIN RFOUT VDD VSS F0 F1 F2 Q0 Q1 Q2 Q3 EN LG X LFX
 
 * PAD ESTIMATES
 CPADI RFIN VSS 100f
@@ -20,9 +20,9 @@ XLF LFX G coil l=5.0n fq=1.44e9
 XLD2 VDD D2 coil l=8.0n fq=2.44e9
 
 * BLOCKS
-XIN IN SRC X VB1 VDD VSS lna_input
+XIN IN SRC X VB1 VDD VSS LG lna_input
 XNC G IQ VDD VSS F0 F1 F2 Q0 Q1 Q2 Q3 notch_core
 XOUT X D2 RFOUT VB2 VDD VSS lna_output
-XBIAS VB1 VB2 IQ VDD VSS bias_gm
+XBIAS VB1 VB2 IQ VDD VSS EN bias_gm
 XDEC VDD VSS decap
 .ends pienotch_lna_split
