@@ -19,70 +19,21 @@ XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 EN LG pienotch_lna
 .control
 set num_threads=1
 set filetype=ascii
-alterparam pin=-40
-reset
-tran 2p 60n 0 2p
-write p1db_step00.raw v(rfout)
-alterparam pin=-38
-reset
-tran 2p 60n 0 2p
-write p1db_step01.raw v(rfout)
-alterparam pin=-36
-reset
-tran 2p 60n 0 2p
-write p1db_step02.raw v(rfout)
-alterparam pin=-34
-reset
-tran 2p 60n 0 2p
-write p1db_step03.raw v(rfout)
-alterparam pin=-32
-reset
-tran 2p 60n 0 2p
-write p1db_step04.raw v(rfout)
-alterparam pin=-30
-reset
-tran 2p 60n 0 2p
-write p1db_step05.raw v(rfout)
-alterparam pin=-28
-reset
-tran 2p 60n 0 2p
-write p1db_step06.raw v(rfout)
-alterparam pin=-26
-reset
-tran 2p 60n 0 2p
-write p1db_step07.raw v(rfout)
-alterparam pin=-24
-reset
-tran 2p 60n 0 2p
-write p1db_step08.raw v(rfout)
-alterparam pin=-22
-reset
-tran 2p 60n 0 2p
-write p1db_step09.raw v(rfout)
-alterparam pin=-20
-reset
-tran 2p 60n 0 2p
-write p1db_step10.raw v(rfout)
-alterparam pin=-18
-reset
-tran 2p 60n 0 2p
-write p1db_step11.raw v(rfout)
-alterparam pin=-16
-reset
-tran 2p 60n 0 2p
-write p1db_step12.raw v(rfout)
-alterparam pin=-14
-reset
-tran 2p 60n 0 2p
-write p1db_step13.raw v(rfout)
-alterparam pin=-12
-reset
-tran 2p 60n 0 2p
-write p1db_step14.raw v(rfout)
-alterparam pin=-10
-reset
-tran 2p 60n 0 2p
-write p1db_step15.raw v(rfout)
-echo "p1db_steps = 16"
+set stem = "p1db_step"
+let first = -40
+let stride = 2
+let steps = 16
+echo "p1db_first_dbm = $&first"
+echo "p1db_step_db = $&stride"
+let step = 0
+while step < steps
+  let pin_dbm = first + stride*step
+  alterparam pin = $&pin_dbm
+  reset
+  tran 4p 60n 0 4p
+  write {$stem}{$&step}.raw v(rfout)
+  let step = step + 1
+end
+echo "p1db_steps = $&steps"
 .endc
 .end

@@ -94,6 +94,9 @@ analog begin
     fcode = (V(F0, VSS) > vhalf) + 2 * (V(F1, VSS) > vhalf) + 4 * (V(F2, VSS) > vhalf);
     qcode = (V(Q0, VSS) > vhalf) + 2 * (V(Q1, VSS) > vhalf) + 4 * (V(Q2, VSS) > vhalf) + 8 * (V(Q3, VSS) > vhalf);
 
+    // The mode pins are ports only: the equations below are those of the
+    // amplifier switched on (EN high) in high gain (LG low).
+
     // PADS
     I(RFIN, VSS) <+ c_padi * ddt(V(RFIN, VSS));
     I(RFOUT, VSS) <+ (c_pado + c_out) * ddt(V(RFOUT, VSS));

@@ -392,11 +392,9 @@ def compression_curves(run: Run) -> dict:
     for corner in run.corner_names:
         folder = run.bench_folder("p1db", corner)
         try:
-            count = post.finished(folder, "p1db_steps")
+            pin, pout = post.compression(folder)
         except (ValueError, OSError) as error:
             raise DatasheetError(str(error)) from None
-        pin = post.P1DB_FIRST_DBM + post.P1DB_STEP_DB * np.arange(count)
-        pout = np.array([post.tone_dbm(need(folder / f"p1db_step{step:02d}.raw"), 20) for step in range(count)])
         ip1db = rf.ip1db_dbm(pin, pout)
         check_against(run, "p1db", corner, ip1db, folder)
         curves[corner] = {"pin": pin, "gain": pout - pin, "ip1db": ip1db}

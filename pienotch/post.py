@@ -13,16 +13,22 @@ from . import rf, sim
 from .rawfile import read_plot
 
 F0 = 2.44e9
-P1DB_FIRST_DBM, P1DB_STEP_DB = -40.0, 2.0
 FUNCTION_PIN_DBM = -40.0
 
 
-def finished(folder: Path, name: str) -> int:
+def logged(folder: Path, name: str) -> float:
     log = (folder / "run.log").read_text(errors="replace")
-    match = re.search(rf"^{name}\s*=\s*(\d+)\s*$", log, re.MULTILINE)
+    match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
     if not match:
         raise ValueError(f"{folder / 'run.log'}: no {name} line, the deck did not finish")
-    return int(match.group(1))
+    return float(match.group(1))
+
+
+def finished(folder: Path, name: str) -> int:
+    value = logged(folder, name)
+    if value != int(value) or value < 1:
+        raise ValueError(f"{folder / 'run.log'}: {name} = {value} is not a count")
+    return int(value)
 
 
 def tone_dbm(path: Path, cycles: int) -> float:
@@ -31,10 +37,16 @@ def tone_dbm(path: Path, cycles: int) -> float:
     return float(10 * np.log10(amplitude**2 / (2 * 50) / 1e-3))
 
 
-def p1db(folder: Path) -> None:
+def compression(folder: Path) -> tuple[np.ndarray, np.ndarray]:
+    """Available input power and output tone power of each step of a p1db deck."""
     count = finished(folder, "p1db_steps")
-    pin = P1DB_FIRST_DBM + P1DB_STEP_DB * np.arange(count)
-    pout = np.array([tone_dbm(folder / f"p1db_step{step:02d}.raw", 20) for step in range(count)])
+    pin = logged(folder, "p1db_first_dbm") + logged(folder, "p1db_step_db") * np.arange(count)
+    pout = np.array([tone_dbm(folder / f"p1db_step{step}.raw", 20) for step in range(count)])
+    return pin, pout
+
+
+def p1db(folder: Path) -> None:
+    pin, pout = compression(folder)
     print(f"gain_small_db = {pout[0] - pin[0]:.6g}")
     print(f"ip1db_dbm = {rf.ip1db_dbm(pin, pout):.6g}")
 

@@ -96,16 +96,18 @@ def run(folder: Path, name: str, text: str, outputs: list[str]) -> list[Path]:
     return paths
 
 
-def code_control(fcode: int, qcode: int) -> list[str]:
-    return [f"alterparam fc={fcode}", f"alterparam qc={qcode}", "reset"]
+def code_control(fcode: int, qcode: int, lg: int | None = None) -> list[str]:
+    """Trim codes, and the gain mode where the deck has an lg parameter (TWO_PORT)."""
+    mode = [] if lg is None else [f"alterparam lg={lg}"]
+    return [f"alterparam fc={fcode}", f"alterparam qc={qcode}"] + mode + ["reset"]
 
 
 # The amplifier between two 50-ohm ports.
 TWO_PORT = """
-.param fc=4 qc=0
+.param fc=4 qc=0 lg=0
 VSUP SUPPLY 0 {vdd}
 XBOND SUPPLY VDD bond_wire
-XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 EN LG trim_pins fcode={fc} qcode={qc}
+XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 EN LG trim_pins fcode={fc} qcode={qc} lg={lg}
 VP1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 VP2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 EN LG pienotch_lna

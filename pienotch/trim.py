@@ -20,9 +20,11 @@ CHECKS = [(-20.0, 1.71), (-20.0, 1.89), (85.0, 1.71), (85.0, 1.89)]
 
 
 def sweep_codes(bench, header, codes, name):
+    """S-parameter sweeps of code pairs (F, Q), or (F, Q, LG) for a pair in low gain."""
     control = []
-    for index, (fcode, qcode) in enumerate(codes):
-        control += sim.code_control(fcode, qcode)
+    for index, code in enumerate(codes):
+        fcode, qcode, lg = (code + (0,))[:3]
+        control += sim.code_control(fcode, qcode, lg)
         control += [SWEEP, f"write {name}{index}.raw s_1_1 s_2_1"]
     text = sim.deck(f"pienotch-lna trim sweep {name}", header, bench.netlist, sim.TWO_PORT, control)
     files = sim.run(bench.folder, name, text, [f"{name}{index}.raw" for index in range(len(codes))])
@@ -68,7 +70,9 @@ def main() -> int:
     pair, ir_trim = rf.pick_max(kept)
 
     # CHECK AT THE CORNER AND THE RANGE ENDS
-    codes = list(dict.fromkeys([pair, DEFAULT]))
+    # Low gain runs at the pair that high gain picked, since production trims once.
+    low_gain = pair + (1,)
+    codes = list(dict.fromkeys([pair, DEFAULT, low_gain]))
     conditions = list(dict.fromkeys([(bench.temp, bench.vdd)] + CHECKS))
     sweeps = {}
     for index, (temp, vdd) in enumerate(conditions):
@@ -78,6 +82,7 @@ def main() -> int:
     own = sweeps[conditions[0]]
     worst_condition, ir_worst = worst_over(sweeps, pair)
     _, ir_before_worst = worst_over(sweeps, DEFAULT)
+    _, ir_low_gain = worst_over(sweeps, low_gain)
 
     print(f"ir_before_at_trim_db = {search[DEFAULT]['ir_db']:.6g}")
     print(f"ir_before_db = {ir_before_worst:.6g}")
@@ -85,6 +90,7 @@ def main() -> int:
     print(f"ir_db = {ir_worst:.6g}")
     print(f"ir_worst_temp = {worst_condition[0]:g}")
     print(f"ir_worst_vdd = {worst_condition[1]:g}")
+    print(f"ir_lg_db = {ir_low_gain:.6g}")
     print(f"trim_f = {pair[0]}")
     print(f"trim_q = {pair[1]}")
     print(f"pairs_kept = {len(kept)}")
