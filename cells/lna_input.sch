@@ -8,6 +8,7 @@ T {DC BLOCK AND GATE FEED} -470 -250 0 0 0.4 0.4 {layer=4}
 T {INPUT DEVICE} 100 180 0 0 0.4 0.4 {layer=4}
 T {CASCODE AND STEERING} 380 -420 0 0 0.4 0.4 {layer=4}
 T {LOW-GAIN CONTROL} -470 -780 0 0 0.4 0.4 {layer=4}
+T {Minimum inverter for LGB} -100 -700 0 0 0.25 0.25 {}
 T {LOW-GAIN INPUT LOADS} -470 620 0 0 0.4 0.4 {layer=4}
 T {WIRE ESTIMATES} 940 -20 0 0 0.4 0.4 {layer=4}
 T {wire estimate} -222 188 0 0 0.25 0.25 {}
@@ -43,8 +44,9 @@ T {3.6 pF, Ls resonance near
 3.2 GHz, so the source stays
 inductive across the band} 240 600 0 0 0.25 0.25 {}
 T {About 3 ohm on. Off in high
-gain, where it adds about
-0.3 pF across Ls} 380 700 0 0 0.25 0.25 {}
+gain, where its junctions sit
+across Ls and move S11 by
+less than 1 dB} 380 700 0 0 0.25 0.25 {}
 N -480 -600 -300 -600 {lab=LG}
 N -300 -600 -200 -600 {lab=LG}
 N -200 -640 -200 -600 {lab=LG}
