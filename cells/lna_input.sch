@@ -27,7 +27,7 @@ about 0.14 pF} 470 130 0 0 0.25 0.25 {}
 T {M2A, M2B and M2C share N1. In high gain M2A and M2B
 (180 um, as one cascode) carry all of M1's current to X.
 In low gain M2B is off and M2C sends 75 of every 180
-parts of the current to VDD, about 5 dB less gain} 380 -560 0 0 0.25 0.25 {}
+parts of the current to VDD, 5 to 6 dB less gain} 380 -560 0 0 0.25 0.25 {}
 T {M2B and M2C gates are cascode
 gates, so each is bypassed to an
 RF ground by 3.6 pF of MIM. The
