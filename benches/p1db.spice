@@ -30,6 +30,7 @@ while step < steps
   let pin_dbm = first + stride*step
   alterparam pin = $&pin_dbm
   reset
+  save v(rfout)
   tran 4p 60n 0 4p
   write {$stem}{$&step}.raw v(rfout)
   let step = step + 1
