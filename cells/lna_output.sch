@@ -19,8 +19,13 @@ Resonates X at
 2.44 GHz with Ld1
 and the inductive
 notch branch} -425 220 0 0 0.25 0.25 {}
-T {25 x 25 um, 1.25 pF into
-M3, small loss against Cgs3} -230 -150 0 0 0.25 0.25 {}
+T {30 x 30 um, 1.8 pF into M3.
+Less divider loss against Cgs3
+wins back 0.25 dB of gain and
+the noise figure that RD2 costs.
+A larger Cc costs input P1dB
+at ff_cold as fast as it adds
+gain} -230 -150 0 0 0.25 0.25 {}
 T {Gate feed from VB2,
 same as RB1} 20 -90 0 0 0.25 0.25 {}
 T {2.5 mA, gm about 28 mS.
@@ -30,11 +35,22 @@ degeneration for the
 stage 2 1 dB point} 260 330 0 0 0.25 0.25 {}
 T {Same size as M3. Gate on VDD,
 the bypassed RF ground} 300 -170 0 0 0.25 0.25 {}
-T {14 x 14 um, 0.39 pF. Series
-arm of the L match from D2
-(Ld2 shunt) to 50 ohm} 620 -130 0 0 0.25 0.25 {}
+T {16.5 x 16.5 um, 0.55 pF. Series
+arm of the match from D2
+(Ld2 shunt) to the pad} 620 -130 0 0 0.25 0.25 {}
+T {About 1.2 kohm across Ld2, so D2
+sees about 540 ohm and the match Q
+is near 3. The 12% MIM corner
+spread then keeps S22 under -12 dB} 520 -470 0 0 0.25 0.25 {}
+T {16 x 16 um, 0.53 pF. Shunt
+arm at the pad. With CO it
+sets the real part at OUT} 960 -170 0 0 0.25 0.25 {}
 N -520 -480 160 -480 {lab=VDD}
 N 160 -480 160 -100 {lab=VDD}
+N 160 -480 480 -480 {lab=VDD}
+N 480 -480 480 -370 {lab=VDD}
+N 480 -310 480 -250 {lab=D2}
+N 460 -340 420 -340 {lab=VSS}
 N 160 -100 200 -100 {lab=VDD}
 N -520 100 -440 100 {lab=IN}
 N -440 100 -260 100 {lab=IN}
@@ -66,13 +82,16 @@ N 240 130 240 180 {lab=S3}
 N 240 180 240 230 {lab=S3}
 N 240 290 240 500 {lab=VSS}
 N 240 -130 240 -250 {lab=D2}
-N 240 -250 560 -250 {lab=D2}
+N 240 -250 480 -250 {lab=D2}
+N 480 -250 560 -250 {lab=D2}
 N 560 -250 640 -250 {lab=D2}
 N 640 -250 670 -250 {lab=D2}
 N 640 -250 640 -400 {lab=D2}
 N 640 -400 1000 -400 {lab=D2}
 N 730 -250 860 -250 {lab=OUT}
-N 860 -250 1000 -250 {lab=OUT}
+N 860 -250 940 -250 {lab=OUT}
+N 940 -250 1000 -250 {lab=OUT}
+N 940 -190 940 500 {lab=VSS}
 N 560 -190 560 -100 {lab=VSS}
 N 240 -100 560 -100 {lab=VSS}
 N 560 -100 560 500 {lab=VSS}
@@ -84,6 +103,7 @@ N -50 500 240 500 {lab=VSS}
 N 240 500 440 500 {lab=VSS}
 N 440 500 560 500 {lab=VSS}
 N 560 500 860 500 {lab=VSS}
+N 860 500 940 500 {lab=VSS}
 C {devices/ipin.sym} -520 100 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} 1000 -400 0 0 {name=p2 lab=D2}
 C {devices/opin.sym} 1000 -250 0 0 {name=p3 lab=OUT}
@@ -98,7 +118,7 @@ mult=1}
 C {devices/lab_pin.sym} -260 -40 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -310 20 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -260 160 0 0 {name=CX model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -130 100 3 0 {name=CC model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -130 100 3 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 20 2 1 {name=RB2
 L=10
 model=res_high_po_0p35
@@ -142,7 +162,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_wire.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=N3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -250 3 0 {name=CO model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -250 3 0 {name=CO model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 480 -340 0 0 {name=RD2
+L=4.0
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 420 -340 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -220 0 0 {name=CT model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/capa.sym} -440 160 0 0 {name=CW_IN
 m=1
 value=10f}
