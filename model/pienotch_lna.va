@@ -78,8 +78,9 @@ parameter real c_n3 = 0.3p;
 parameter real gm4 = 65m from (0:inf);
 parameter real gds4 = 4m from [0:inf);
 parameter real c_d2 = 60f;
+parameter real g_d2 = 1m from [0:inf);       // RD2 across Ld2
 parameter real co = 0.4p from (0:inf);
-parameter real c_out = 5f;
+parameter real c_out = 0.5p;                 // CT and the wire to the pad
 
 // SUPPLY
 parameter real c_byp = 65p from (0:inf);
@@ -147,6 +148,10 @@ analog begin
     I(d2, VSS) <+ c_d2 * ddt(V(d2, VSS));
 
     // OUTPUT MATCH
+    // RD2 returns to VDD as on chip. Near the notch the supply carries signal
+    // current that RD2 couples to D2; taken to VSS, it moved the model's notch
+    // by 0.9% against the transistors.
+    I(d2, VDD) <+ g_d2 * V(d2, VDD);
     V(coil_ld2) <+ ld2 * ddt(I(coil_ld2));
     I(ld2_loss, d2) <+ V(ld2_loss, d2) / r_ld2;
     I(d2, RFOUT) <+ co * ddt(V(d2, RFOUT));

@@ -151,6 +151,7 @@ def output_network() -> Network:
             .add("gm", "D2 N3 0 N3", "gm4")
             .add("G", "D2 N3", "gds4")
             .add("C", "D2 0", "c_d2")
+            .add("G", "D2 0", "g_d2")
             .add("C", "D2 OUT", "co")
             .add("C", "OUT 0", "c_out"))
 
@@ -165,8 +166,9 @@ OUTPUT = [Parameter("g_x2", 5e-3, 1e-5, 0.1),
           Parameter("gm4", 65e-3, 5e-3, 1),
           Parameter("gds4", 4e-3, 1e-6, 0.1),
           Parameter("c_d2", 60e-15, -1e-12, 5e-12),
+          Parameter("g_d2", 1e-3, 1e-6, 0.1),
           Parameter("co", 0.4e-12, 1e-14, 1e-11),
-          Parameter("c_out", 5e-15, -1e-12, 1e-12)]
+          Parameter("c_out", 0.5e-12, -1e-12, 5e-12)]
 
 
 def fit_output(freq: np.ndarray, admittance: np.ndarray) -> FitResult:
@@ -260,8 +262,8 @@ def amplifier_network(values: dict[str, float], fcode: int, qcode: int, bond_l: 
         nodes = [{"IN": "X", "D2": "D2", "OUT": "RFOUT", "0": "0"}.get(node, "O" + node) for node in element.nodes]
         if element.value == "gm4":
             nodes = ["D2", "ON3", "VDD", "ON3"]
-        if element.value == "g_x2":
-            nodes = ["X", "VDD"]
+        if element.value in ("g_x2", "g_d2"):
+            nodes = [nodes[0], "VDD"]
         network.add(element.kind, " ".join(nodes), element.value)
     (network
      .add("C", "GC S", "c1").add("gm", "VDD S GC S", "gm_f")
