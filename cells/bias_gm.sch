@@ -355,11 +355,13 @@ N -1260 -640 -1260 -540 {lab=EN}
 N -1260 -540 -1240 -540 {lab=EN}
 N -1260 -540 -1260 -500 {lab=EN}
 N -1260 -440 -1260 500 {lab=VSS}
-N -1200 -590 -1100 -590 {lab=ENB}
+N -1200 -590 -1150 -590 {lab=ENB}
+N -1150 -590 -1100 -590 {lab=ENB}
 N -1100 -590 -1060 -590 {lab=ENB}
 N -1100 -590 -1100 -750 {lab=ENB}
 N -1060 -530 -1060 500 {lab=VSS}
-N -1260 -780 -150 -780 {lab=EN}
+N -1260 -780 -1200 -780 {lab=EN}
+N -1200 -780 -150 -780 {lab=EN}
 N -150 -780 4840 -780 {lab=EN}
 N 4840 -780 5940 -780 {lab=EN}
 N -1100 -750 -980 -750 {lab=ENB}
@@ -447,7 +449,8 @@ N 5760 -520 6240 -520 {lab=VP}
 N 6240 -520 6860 -520 {lab=VP}
 N 4720 -610 4720 -480 {lab=DR1}
 N 4720 -480 4720 -440 {lab=DR1}
-N 4720 -480 4800 -480 {lab=DR1}
+N 4720 -480 4760 -480 {lab=DR1}
+N 4760 -480 4800 -480 {lab=DR1}
 N 4800 -480 4880 -480 {lab=DR1}
 N 4880 -480 4940 -480 {lab=DR1}
 N 4940 -480 4940 -640 {lab=DR1}
@@ -465,7 +468,8 @@ N 4620 -410 4620 -700 {lab=VDD}
 N 4720 -410 4760 -410 {lab=VSS}
 N 4760 -410 4760 -300 {lab=VSS}
 N 4720 -380 4720 -360 {lab=N1R}
-N 4720 -360 4720 -330 {lab=N1R}
+N 4720 -360 4720 -345 {lab=N1R}
+N 4720 -345 4720 -330 {lab=N1R}
 N 4720 -360 4600 -360 {lab=N1R}
 N 4600 -300 4600 500 {lab=VSS}
 N 4720 -300 4760 -300 {lab=VSS}
@@ -488,7 +492,8 @@ N 5020 -400 5020 500 {lab=VSS}
 N 5020 -450 5060 -450 {lab=VSS}
 N 5060 -450 5060 -400 {lab=VSS}
 N 5060 -400 5020 -400 {lab=VSS}
-N 5020 -500 5080 -500 {lab=OA1}
+N 5020 -500 5050 -500 {lab=OA1}
+N 5050 -500 5080 -500 {lab=OA1}
 N 5080 -500 5120 -500 {lab=OA1}
 N 5120 -500 5120 -450 {lab=OA1}
 N 5120 -450 5140 -450 {lab=OA1}
@@ -533,7 +538,8 @@ N 5820 -640 5920 -640 {lab=VDD}
 N 5920 -640 5920 -700 {lab=VDD}
 N 5820 -610 5820 -480 {lab=DR2}
 N 5820 -480 5820 -440 {lab=DR2}
-N 5820 -480 5900 -480 {lab=DR2}
+N 5820 -480 5860 -480 {lab=DR2}
+N 5860 -480 5900 -480 {lab=DR2}
 N 5900 -480 5980 -480 {lab=DR2}
 N 5980 -480 6040 -480 {lab=DR2}
 N 6040 -480 6040 -640 {lab=DR2}
@@ -551,7 +557,8 @@ N 5720 -410 5720 -700 {lab=VDD}
 N 5820 -410 5860 -410 {lab=VSS}
 N 5860 -410 5860 -300 {lab=VSS}
 N 5820 -380 5820 -360 {lab=N3R}
-N 5820 -360 5820 -330 {lab=N3R}
+N 5820 -360 5820 -345 {lab=N3R}
+N 5820 -345 5820 -330 {lab=N3R}
 N 5820 -360 5700 -360 {lab=N3R}
 N 5700 -300 5700 500 {lab=VSS}
 N 5820 -300 5860 -300 {lab=VSS}
@@ -578,7 +585,8 @@ N 6120 -400 6120 500 {lab=VSS}
 N 6120 -450 6160 -450 {lab=VSS}
 N 6160 -450 6160 -400 {lab=VSS}
 N 6160 -400 6120 -400 {lab=VSS}
-N 6120 -500 6180 -500 {lab=OA2}
+N 6120 -500 6150 -500 {lab=OA2}
+N 6150 -500 6180 -500 {lab=OA2}
 N 6180 -500 6220 -500 {lab=OA2}
 N 6220 -500 6220 -450 {lab=OA2}
 N 6220 -450 6240 -450 {lab=OA2}

@@ -111,6 +111,8 @@ N -100 220 -200 220 {lab=Y}
 N -200 280 -200 300 {lab=VSS}
 N -100 310 -100 340 {lab=VSS}
 N -100 280 -60 280 {lab=VSS}
+N -180 280 -140 280 {lab=LG}
+N -480 860 -420 860 {lab=VSS}
 N 200 560 200 590 {lab=SRC}
 N 200 650 200 680 {lab=T}
 N 200 680 200 710 {lab=T}
@@ -125,6 +127,7 @@ C {devices/opin.sym} 1160 -300 0 0 {name=p3 lab=X}
 C {devices/ipin.sym} -480 -100 0 0 {name=p4 lab=VB1}
 C {devices/iopin.sym} -480 -460 0 1 {name=p5 lab=VDD}
 C {devices/iopin.sym} -480 860 0 1 {name=p6 lab=VSS}
+C {devices/lab_pin.sym} -420 860 2 0 {name=l40 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} -480 -600 0 0 {name=p7 lab=LG}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -340 100 3 0 {name=CDC model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {devices/lab_wire.sym} -240 100 0 0 {name=l1 sig_type=std_logic lab=G}
@@ -272,7 +275,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -140 280 0 0 {name=l24 sig_type=std_logic lab=LG}
+C {devices/lab_pin.sym} -180 280 0 0 {name=l24 sig_type=std_logic lab=LG}
 C {devices/lab_pin.sym} -60 280 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -100 340 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 620 0 0 {name=CSRC model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}

@@ -20,7 +20,8 @@ INPUT_TRUE = {"cdc": 2.0e-12, "g_b1": 1.5e-4, "c_g1": 40e-15, "ct": 0.8e-12, "gm
               "gmb1": 6e-3, "gds1": 1.6e-3, "c_src": 90e-15, "cgd1": 30e-15, "c_n1": 0.4e-12, "gm2": 60e-3,
               "cm2": 20e-15, "gds2": 3e-3, "cdx": 20e-15, "c_x": 90e-15}
 OUTPUT_TRUE = {"g_x2": 4e-3, "c_x2": 1.4e-12, "cc": 0.8e-12, "g_b2": 8e-5, "cgd3": 0.15e-12, "gm3_deg": 20e-3,
-               "c_n3": 0.4e-12, "gm4": 80e-3, "gds4": 3e-3, "c_d2": 80e-15, "co": 0.35e-12, "c_out": 8e-15}
+               "c_n3": 0.4e-12, "gm4": 80e-3, "gds4": 3e-3, "c_d2": 80e-15, "g_d2": 0.7e-3, "co": 0.35e-12,
+               "c_out": 0.45e-12}
 CORE_TRUE = {"c1": 5.0e-12, "c2": 2.0e-12, "c_bank": 0.6e-12, "tau_bank": 8e-12,
              "c_leg": 40e-15, "tau_leg": 20e-12, "gm_f0": 12e-3, "q_base": 1.5, "f_base": 4.0, "alpha": 0.6,
              "g_s0": 2e-4, "g_s_ratio": 0.3}

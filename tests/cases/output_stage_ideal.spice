@@ -11,8 +11,9 @@ CN3 N3 0 0.4p
 GM4 D2 N3 0 N3 80m
 RDS4 D2 N3 333.3333333
 CD2 D2 0 80f
+RD2 D2 0 1428.571429
 CO D2 OUT 0.35p
-COUT OUT 0 8f
+COUT OUT 0 0.45p
 .ends stage
 
 * Each copy is driven at one port, with the other two held at ground.
