@@ -230,3 +230,177 @@ Verilog-A model
   fit error stays at or below 0.53% for every block at the four corners
   (0.527% for the core at worst, in the CI runs of commits 8668b6f and
   77ca131).
+
+Stage currents over the corners
+-------------------------------
+
+At F = 7, Q = 15 the supply current was 14.84 mA at ff_cold against 9.73 mA
+at tt (supply bench, all four corners), and S21 spread from 15.9 to 24.1 dB.
+The review put this down to the replicas MR1 and MR2 sitting at their own VGS
+while M1 and M3 sit under their cascodes. Most of it had another cause: the
+replicas were single fingers of 2.5 and 2.6 um, which fall in another model
+bin than the 5 um fingers of M1 and M3. At equal bias such a finger carried
+0.59 of M1's current density at ff_cold (0.91 at tt). The drain voltage
+added about 7% more.
+
+Each replica is now one 5 um finger at L = 0.15 (1/36 of M1, 1/26 of M3,
+with RR2 at 26 times R3) under a replica cascode with its gate on VDD, so its
+drain sits where N1 or N3 does. A current-mode loop holds the replica at the
+mirrored reference current: a PMOS senses the replica cascode's drain and
+steers current away from the diode that drives VB1 (or VB2), and a 40 x 40 um
+MIM capacitor on the sensed node sets the dominant pole. Two arrangements
+came first:
+
+- A low-Vt source follower from the replica cascode's drain to VB1 put that
+  drain at 1.51 to 1.56 V and left the PMOS mirror 0.15 V at ss_cold, so M1
+  ran 24% short.
+- A wider follower met the supply current, but the mirror was still 7 to 9%
+  short at the slow corners.
+
+The loop gain, broken at the sensing gate, has 40 to 50 dB at DC, a unity
+gain frequency of 46 to 133 MHz and at least 68 degrees of phase margin
+(ff_cold) and 14 dB of gain margin. These figures come from scratch ac runs
+at the four corners, outside the project's benches.
+
+Stage currents at F = 7, Q = 15 (supply bench conditions, transient
+averages, schematic leaf cells with the extracted core, before and after):
+
+.. list-table::
+   :header-rows: 1
+
+   * - current (mA)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - supply, before
+     - 9.73
+     - 9.00
+     - 7.15
+     - 14.84
+   * - supply, after
+     - 9.99
+     - 9.76
+     - 7.60
+     - 10.73
+   * - M1, before / after
+     - 4.84 / 4.90
+     - 4.28 / 4.71
+     - 3.49 / 3.71
+     - 8.74 / 5.33
+   * - M3, before / after
+     - 2.36 / 2.31
+     - 2.15 / 2.25
+     - 1.68 / 1.72
+     - 3.51 / 2.50
+   * - notch core (Mf and DAC)
+     - 2.30
+     - 2.35
+     - 1.81
+     - 2.33
+   * - bias_gm, before / after
+     - 0.23 / 0.48
+     - 0.22 / 0.46
+     - 0.17 / 0.35
+     - 0.26 / 0.55
+
+With the output match of the same delivery, S21 now spreads from 14.70 dB
+(ss_hot) to 21.99 dB (ff_cold), 7.3 dB, against 8.2 dB before. M1 still runs
+about 6% under its replica at tt, ss_hot and ff_cold, which fits the 1.3 ohm
+of Ls's coil model that degenerates M1 and not MR1.
+
+Matched mixer port
+------------------
+
+The shunt-Ld2, series-Co L-match had a Q near 4 and was tuned by the MIM
+corners (capacitors high at ss, low at ff), so S22 in band was -6.0 dB at tt
+and -3.0 dB at ff_cold. Re-centring Co with a shunt capacitor CT at the pad
+reached only -7.5 dB at the worst corner, and a smaller Ld2 did no better,
+because more MIM capacitance then set the resonance. A kit resistor RD2
+(res_high_po, about 1.2 kohm) across Ld2 brings the match Q near 3, which the
+corners no longer detune: S22 is at most -11.6 dB at the four corners. RD2 cost
+about 1.5 dB of S21 at ss_hot, and Cc went from 25 x 25 to 30 x 30 um to win
+part of it back without raising the noise figure. A larger Cc costs input
+P1dB at ff_cold one for one with the gain it adds. Resistive feedback from
+D2 to G3 was left out, since it would load X and the notch.
+
+The lower-Q match selects less against the image, so the rejection after
+trim fell by about 4 dB at every corner (35.6 dB at tt, 31.6 dB at ss_hot
+without mismatch, trim bench on the schematic leaf cells). The model's
+output stage gained the conductance g_d2 at D2, returned to VDD as RD2 is.
+
+Low-gain step and its compression point
+---------------------------------------
+
+Steering alone (M2 split into M2A to X, M2B to X in high gain and M2C to
+VDD in low gain, 105, 75 and 75 um) gives a step of only 4.9 to 6.3 dB, and it
+cannot move the input P1dB, since M1's gate swing is the source EMF times
+the input Q and M1's drain current clips near -15 dBm. Four arrangements
+acting at M1 were tried, each on scratch copies of the sparam and p1db
+benches in low gain:
+
+1. Switched loads at IN and G alone (a resistor and a capacitor through
+   switches). At a low-gain S11 of -10 dB they took about 3.5 dB off the gate
+   swing, for a P1dB near -11 dBm, because the fixed DC block pins the gate
+   voltage once the match is held.
+2. The DC block split, with a series switch that removes part of it in low
+   gain. With ideal switches this took 14 dB off the swing, but a real 200 um
+   switch took the high-gain S11 to -4.7 dB, and 40 to 80 um switches still
+   cost 1.3 to 1.8 dB of high-gain S21.
+3. A 5.4 pF capacitor switched from SRC to VSS, which resonates Ls and
+   degenerates M1 harder, with a switched gate load that takes the added real
+   part back out of the input. P1dB reached -6.1 to -6.9 dBm, but the step ran
+   to 16.6 dB at ff_cold, since a near-resonant source makes the low-gain
+   gain almost independent of gm.
+4. The same with 3.6 pF at SRC (CSRC through the 200 um switch MST) and
+   0.8 pF at G (CSG through the 5 um switch MSG). This is the design: the
+   step is 10.4 to 13.0 dB and the low-gain P1dB -6.6 to -8.8 dBm at the four
+   corners, S11 in low gain at most -11.8 dB, and the high-gain noise figure
+   at ss_hot rises by 0.074 dB (4.5635 to 4.6376 dB, before the bias and
+   output changes of the same delivery).
+
+Noise figure against the frequency code
+---------------------------------------
+
+The noise bench runs at F = 3, Q = 8 at every corner, while trim picks F = 2
+at ss_hot. A scratch copy of the noise bench that steps F at Q = 8, run once at
+ss_hot on the design of this delivery (schematic leaf cells, extracted core),
+gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - F
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - NF (dB)
+     - 5.018
+     - 4.631
+     - 4.530
+     - 4.502
+     - 4.490
+     - 4.494
+     - 4.496
+     - 4.500
+
+Over F = 2 to 7, which holds every pick that trim makes at the four corners
+and in their mismatch samples, the noise figure moves by 0.040 dB, so the
+bench's F = 3 stands for the trimmed part within 0.03 dB at ss_hot. It does
+not hold over every code: at F = 0 and 1 the notch sits high (near 1.68 GHz at
+F = 0) and its pole, closer to the band, adds 0.13 to 0.52 dB. F = 0 at ss_hot
+is above the specification's 5 dB and is never a trimmed code there.
+
+Bench run time
+--------------
+
+The p1db deck kept every node of every step in memory (about 2.3 GB for a
+run) and stepped at 2 ps, 590 s at tt with the extracted core. It now saves
+only v(rfout) and steps at 4 ps (82 points a cycle), which gives the same
+P1dB at tt to 0.01 dB (-19.92 against -19.915 dBm) in 330 s. The ring after
+wake-up is read with a 40 ps step, 17 points a cycle of the notch loop's mode.

@@ -16,13 +16,35 @@ its source and run, the pins, the trim procedure and the curves.
 ```
  RFIN - pad - Lg -+- lna_input ---------- X ------------ lna_output - pad - RFOUT
                   |  (Cdc, M1, Cex,       | Ld1 to VDD     (RX, CX, Cc, M3, R3,
-                  |   cascode M2)         |                 cascode M4, Co; Ld2)
+                  |   cascode M2A/B/C,    |                 cascode M4, RD2, Co,
+                  |   LG switches)        |                 CT; Ld2)
                   Ls to VSS               Lf
                                           |
                                      notch_core (Mf, C1, C2 bank F[2:0], Q DAC Q[3:0])
- bias_gm (constant gm, start-up) - VB1, VB2, IQ - to the three blocks
+ bias_gm (constant gm, start-up, replicas, EN) - VB1, VB2, IQ - to the three blocks
  supply - 1 nH bond wire (benches) - VDD pin - decap (bypass and snubber)
 ```
+
+## Pins and modes
+
+| pin | direction | meaning |
+|---|---|---|
+| RFIN, RFOUT | in, out | 50-ohm RF ports, DC blocked on chip |
+| VDD, VSS | supply | 1.71 to 1.89 V; VSS is the down-bonded ground |
+| F0, F1, F2 | in | notch frequency code, static CMOS levels |
+| Q0 to Q3 | in | notch Q code, static; code 0 is the least negative resistance |
+| EN | in | high: amplifier on; low: power-down |
+| LG | in | high: low gain; low: high gain |
+
+With EN low, bias_gm stops its constant-gm core, pulls VB1, VB2 and the Q
+DAC's reference IQ to VSS through switches and holds its start-up path off,
+so the amplifier draws only leakage (well under 1 uA). After EN rises the
+bias and the notch device are back at their working points within about
+0.7 us. With LG high, part of M1's current is steered to VDD in the input
+cascode, and a capacitor switched from M1's source to VSS with a switched
+load at its gate lowers M1's gate swing while S11 holds. The gain drops by 10
+to 14 dB and the input P1dB rises to better than -10 dBm. The trim codes
+that production picks in high gain serve both modes.
 
 ## Results
 
