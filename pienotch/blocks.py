@@ -159,7 +159,7 @@ def output_network() -> Network:
 OUTPUT = [Parameter("g_x2", 5e-3, 1e-5, 0.1),
           Parameter("c_x2", 1.7e-12, 1e-14, 1e-11),
           Parameter("cc", 0.6e-12, 1e-14, 1e-10),
-          Parameter("g_b2", 5e-5, 1e-8, 1e-2),
+          Parameter("g_b2", 5e-5, 0.0, 1e-2),
           Parameter("cgd3", 0.1e-12, 1e-16, 2e-12),
           Parameter("gm3_deg", 25e-3, 1e-4, 0.5),
           Parameter("c_n3", 0.3e-12, 1e-16, 5e-12),
