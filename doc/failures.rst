@@ -356,8 +356,30 @@ benches in low gain:
    0.8 pF at G (CSG through the 5 um switch MSG). This is the design: the
    step is 10.4 to 13.0 dB and the low-gain P1dB -6.6 to -8.8 dBm at the four
    corners, S11 in low gain at most -11.8 dB, and the high-gain noise figure
-   at ss_hot rises by 0.074 dB (4.5635 to 4.6376 dB, before the bias and
-   output changes of the same delivery).
+   at ss_hot rises by 0.074 dB (4.5635 to 4.6376 dB). These figures were taken
+   before the bias and output changes of the same delivery.
+
+With the stage currents held, M1 at ff_cold carries 5.3 mA instead of 8.7 mA,
+so its drain current clips earlier. The CI run of commit 3796198 gives a
+low-gain P1dB of -8.06, -6.72, -8.46 and -10.64 dBm (tt, ss_hot, ss_cold,
+ff_cold), so ``p1db_lg`` misses at ff_cold by 0.64 dB. Two more sizes of
+CSRC were run on the integrated design (scratch copies, p1db_lg at ff_cold
+and sparam at the four corners):
+
+5. CSRC of 2 x 33 x 33 um (4.4 pF): P1dB -9.52 dBm at ff_cold, but a gain
+   step of 14.10 dB there (10.47 dB at ss_hot).
+6. CSRC of 2 x 36 x 36 um (5.2 pF): -8.39 dBm and a step of 15.16 dB at
+   ff_cold.
+
+The two rows pull against each other at ff_cold. In low gain the resonated
+source sets the gain almost independently of gm, while the high-gain S21 still
+spreads 7.3 dB over the corners, so the step spreads 3.6 dB or more over the
+corners inside a 4 dB window. Any CSRC that lifts ff_cold past -10 dBm takes
+its step past 14 dB. We kept 3.6 pF, which meets the step, S11 and rejection
+rows with margin, and ``p1db_lg`` stays pending with its best figure of
+-10.64 dBm. Closing it needs the high-gain spread narrowed further, or a
+low-gain path whose gain does not follow the corners, for example a
+switched attenuator at the pad sized with the pad and Lg.
 
 Noise figure against the frequency code
 ---------------------------------------
