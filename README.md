@@ -48,63 +48,97 @@ that production picks in high gain serve both modes.
 
 ## Results
 
-Figures from the CI run of commit 8668b6f (`.ci/run`, which calls `make test`:
-`signoff run signoff/pienotch_lna.toml` and `signoff run signoff/notch_core.toml`).
-Both configurations end SIGNOFF PASS, signoff/pending is empty, and the three
-planted faults are caught (the start-up fault by the start-up row, the long
-stage-2 degeneration by the model's S21 row, the open bank unit by LVS). The
-source column says what each figure simulates: "extracted" rows run the notch
-core extracted from its layout (capacitance only) with the other four cells on
-their schematics; "model" rows run the Verilog-A model, fitted at the corner to
-block sweeps of that same netlist, against it. The trimmed pair at tt is F = 3,
-Q = 8, and the benches that run at one fixed pair use it.
+Figures from the CI run of commit COMMIT (`.ci/run`, which calls `make test`:
+`signoff run signoff/pienotch_lna.toml` and `signoff run signoff/notch_core.toml`),
+on a clean clone with an empty HOME. signoff/notch_core.toml ends SIGNOFF PASS.
+signoff/pienotch_lna.toml ends SIGNOFF OPEN: every row is met except our
+low-gain compression row `p1db_lg`, which misses at ff_cold and stands in
+signoff/pending with its best figure. All five planted faults are caught: the
+start-up fault by the start-up row, the long stage-2 degeneration by the
+model's S21 row, the missing VB1 pull-down by both `bias_off` and `idd_off`,
+and the open bank unit by LVS.
+
+Every figure runs the notch core extracted from its layout (capacitance only)
+with the other four cells on their schematics, which is why signoff labels
+them "on the schematic"; "model" rows run the Verilog-A model, fitted at the
+corner to block sweeps of that same netlist. The trimmed pair at tt is F = 3,
+Q = 8, and the benches that run at one fixed pair use it. EN is high and LG
+low unless a row says otherwise.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source | status |
 |---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | at least 13 | 20.26 | 15.88 | 18.89 | 24.08 | extracted | met |
-| noise figure at 2.44 GHz (dB) | at most 5 | 3.01 | 4.56 | 2.86 | 1.87 | extracted | met |
-| image rejection after trim, ten mismatch samples (dB) | at least 20 | 39.24 to 39.55 | 35.22 to 35.50 | 35.22 to 35.50 | 40.21 to 40.40 | extracted | met |
-| same, without mismatch (dB) | at least 30 (stretch) | 39.42 | 35.44 | 35.44 | 40.37 | extracted | met |
-| trim pair F, Q (every sample the same F) | | 3, 8 | 2, 8 | 2, 8 | 5, 8 | extracted | |
-| largest S11, 2.40 to 2.48 GHz (dB) | at most -8 | -20.84 | -23.16 | -20.26 | -11.15 | extracted | met |
-| input P1dB (dBm) | at least -25 | -19.91 | -16.98 | -20.23 | -22.46 | extracted | met |
-| least Rollett K, 128 code pairs | at least 1 | 22.5 | 45.3 | 22.1 | 6.03 | extracted | met |
-| ring across Lf at Q = 15 (mV) | at most 1 | under 1e-6 | under 1e-6 | under 1e-6 | under 1e-6 | extracted | met |
-| supply current at Q = 15 (mA) | at most 12 | 8.96 | | | | extracted | met |
-| transient gain of a -40 dBm tone (dB) | at least 13 | 20.24 | 15.82 | 18.81 | 24.11 | extracted | met |
-| start-up, worst ramp (us) | at most 5 | 0.33 | 0.33 | 0.35 | 0.30 | extracted | met |
-| model against transistors, S21 at 2.44 GHz (dB) | at most 1 | 0.053 | 0.020 | 0.042 | 0.146 | model against extracted | met |
-| model against transistors, notch frequency at F = 0 and 7 (%, our row) | at most 1 | 0.32 | 0.33 | 0.27 | 0.32 | model against extracted | met |
-| model against transistors, least in-band rejection at F = 0 and 7 (dB, our row) | at most 3 | 0.13 | 0.12 | 0.07 | 0.26 | model against extracted | met |
-| model's own S21 at 2.44 GHz, F = 3, Q = 8 (dB, our row) | at least 13 | 20.21 | 15.86 | 18.85 | 23.93 | model | met |
-| notch loop margin (ohm, our row) | at least 0 | 16.6 | 16.4 | 13.5 | 17.7 | extracted | met |
-| Mf gate-source voltage at 1 us in the ramp bench (mV, our row) | at most 2 | 0.26 | 0.008 | 0.010 | 0.001 | extracted | met |
-| bias core current from 1.62 to 1.89 V, worst of -20 and 85 C (%, our row) | at most 1 | 0.35 | 0.37 | 0.37 | 0.39 | extracted | met |
-| core's negative resistance at Q = 15, least over F (ohm, row of signoff/notch_core.toml) | at least 0 | 1.33 | 0.64 | 0.67 | 3.71 | extracted | met |
+| S21 at 2.44 GHz (dB) | at least 13 | 18.85 | 14.70 | 17.35 | 21.99 | core extracted | met |
+| noise figure at 2.44 GHz (dB) | at most 5 | 3.05 | 4.50 | 2.85 | 2.04 | core extracted | met |
+| image rejection after trim, ten mismatch samples (dB) | at least 20 | 35.23 to 35.60 | 31.29 to 31.48 | 31.29 to 31.48 | 36.68 to 36.89 | core extracted | met |
+| same, without mismatch (dB) | at least 30 (stretch) | 35.35 | 31.37 | 31.37 | 36.81 | core extracted | met |
+| trim pair F, Q (every sample the same F) | | 3, 8 | 2, 8 | 2, 8 | 5, 8 | core extracted | |
+| largest S11, 2.40 to 2.48 GHz (dB) | at most -8 | -21.36 | -22.87 | -20.55 | -12.99 | core extracted | met |
+| input P1dB (dBm) | at least -25 | -19.89 | -16.98 | -20.21 | -23.47 | core extracted | met |
+| least Rollett K, 128 code pairs | at least 1 | 25.6 | 48.0 | 24.8 | 7.24 | core extracted | met |
+| ring across Lf after a supply ramp, Q = 15 (mV) | at most 1 | under 1e-5 | under 1e-5 | under 1e-5 | under 1e-5 | core extracted | met |
+| supply current at F = 7, Q = 15 (mA) | at most 12 at tt | 9.99 | | | | core extracted | met |
+| transient gain of a -40 dBm tone (dB) | at least 13 | 18.81 | 14.64 | 17.26 | 21.98 | core extracted | met |
+| start-up, worst ramp (us) | at most 5 | 0.56 | 0.57 | 0.58 | 0.50 | core extracted | met |
+| model against transistors, S21 at 2.44 GHz (dB) | at most 1 | 0.051 | 0.007 | 0.010 | 0.071 | model against core extracted | met |
+| model against transistors, notch frequency at F = 0 and 7 (%, our row) | at most 1 | 0.30 | 0.28 | 0.25 | 0.21 | model against core extracted | met |
+| model against transistors, least in-band rejection at F = 0 and 7 (dB, our row) | at most 3 | 0.08 | 0.13 | 0.12 | 0.19 | model against core extracted | met |
+| model's own S21 at 2.44 GHz, F = 3, Q = 8 (dB, our row) | at least 13 | 18.80 | 14.71 | 17.34 | 21.92 | model | met |
+| notch loop margin (ohm, our row) | at least 0 | 16.8 | 16.5 | 13.7 | 17.9 | core extracted | met |
+| Mf gate-source voltage at 1 us in the ramp bench (mV, our row) | at most 2 | 0.33 | 0.48 | 0.32 | 0.15 | core extracted | met |
+| bias core current from 1.62 to 1.89 V, worst of -20 and 85 C (%, our row) | at most 1 | 0.35 | 0.37 | 0.37 | 0.39 | core extracted | met |
+| supply current at F = 7, Q = 15 (mA, our row `idd_all`) | at most 11 | 9.99 | 9.76 | 7.60 | 10.73 | core extracted | met |
+| largest S22, 2.40 to 2.48 GHz (dB, our row `s22`) | at most -10 | -23.01 | -13.74 | -12.16 | -11.62 | core extracted | met |
+| supply current with EN low, F = 7, Q = 15 (uA, our row `idd_off`) | at most 1 | 0.069 | 0.100 | 0.065 | 0.051 | core extracted | met |
+| largest of VB1, VB2, IQ with EN low (mV, our row `bias_off`) | at most 1 | BIASOFF | core extracted | met |
+| wake-up from EN rising (us, our row `wake`) | at most 2 | 0.64 | 0.68 | 0.65 | 0.55 | core extracted | met |
+| ring across Lf after EN rises, Q = 15 (mV, our row `ring_wake`) | at most 1 | under 1e-5 | under 1e-5 | under 1e-5 | under 1e-5 | core extracted | met |
+| gain step, high minus low gain at 2.44 GHz (dB, our row `gain_step`) | 10 to 14 | 11.84 | 10.44 | 11.74 | 13.03 | core extracted | met |
+| largest S11 in low gain (dB, our row `s11_lg`) | at most -8 | -12.16 | -13.01 | -11.85 | -12.35 | core extracted | met |
+| rejection in low gain at the high-gain trim pair, worst of the range ends (dB, our row `ir_lg`) | at least 20 | 29.77 | 26.75 | 26.75 | 30.55 | core extracted | met |
+| input P1dB in low gain (dBm, our row `p1db_lg`) | at least -10 | -8.06 | -6.72 | -8.46 | **-10.64** | core extracted | pending |
+| core's negative resistance at Q = 15, least over F (ohm, row of signoff/notch_core.toml) | at least 0 | 1.33 | 0.65 | 0.67 | 3.71 | core extracted | met |
+
+`p1db_lg` is unmet at ff_cold by 0.64 dB. A larger capacitor at M1's source
+meets it there but takes the gain step at ff_cold past 14 dB, since low gain
+follows the source network while high gain spreads 7.3 dB over the corners.
+The attempts are in doc/failures.rst (section Low-gain step and its
+compression point) and in the row's `out_of_reach` list.
 
 Rejection is reported on two bases, at 27 C and 1.8 V and as the worst over
 the corner's own conditions and -20 and 85 C at 1.71 and 1.89 V (trim bench,
-extracted core, same run):
+same run):
 
 | corner | before trim (F = 4, Q = 0), 27 C | before trim, worst | after trim, 27 C | after trim, worst |
 |---|---|---|---|---|
-| tt | 37.24 | 34.94 | 43.26 | 39.42 |
-| ss_hot, ss_cold | 30.52 | 29.00 | 38.80 | 35.44 |
-| ff_cold | 37.69 | 35.78 | 42.96 | 40.37 |
+| tt | 33.06 | 30.90 | 39.13 | 35.35 |
+| ss_hot, ss_cold | 26.33 | 24.98 | 34.59 | 31.37 |
+| ff_cold | 34.77 | 32.78 | 39.49 | 36.81 |
 
-The stretch noise figure (3.5 dB at tt) is met at 3.01 dB. The supply current
-row is set at typical. At the fast corners it is higher (14.04 mA at ff_cold at
-Q = 15, from the supply bench of benches/datasheet.toml run by `make
-datasheet`), and at the crossings it reaches 13.08 mA (ss_rclow_hot, doc/crossings.rst).
-The full CI run took 1736 s on 8 cores. signoff/pending lists every row and part
-that is not met or not built yet; it is empty.
+The lower-Q output match that brings S22 under -10 dB selects less against
+the image, so the rejection after trim is about 4 dB below that of the
+previous design (39.42 dB at tt). S21 now spreads 7.3 dB over the corners
+(8.2 dB before), and the supply current at ff_cold fell from 14.84 to 10.73
+mA at F = 7, Q = 15, since the replicas of M1 and M3 now follow the constant-gm
+reference (stage currents in doc/failures.rst). The stretch noise figure (3.5
+dB at tt) is met at 3.05 dB.
 
-Every row at every corner, with its source and run, the curves, the trim codes
-and the pins are in the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
+A 20-sample mismatch run of the noise figure at ss_hot (`signoff sim
+benches/crossings.toml noise --corner ss_hot -j 2` on commit 97eeb39) gives
+4.43 to 4.60 dB, within our 4.7 dB.
+
+The full CI run took CITIME s on 8 cores, over the 40 minutes we aim at. Trim
+is the slowest bench (44 runs, about 14,200 core-seconds in all, up to 400 s
+each), then the low-gain P1dB sweep (up to 713 s a corner), the supply ramp
+(683 s), stability (399 s) and the ring after wake-up (362 s).
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), still describes the
+design of commit 8668b6f, before the modes, the replicas and the new output
+match. It will be generated again with every mode once every cell is drawn and
+the model covers the modes; until then this table holds the current figures.
 
 ![S21 and S11 at tt](doc/plots/s21_s11_tt.png)
 
-The plot comes from the trim bench at tt in the CI run of commit 8668b6f, with
+The plot is of the previous design, from the trim bench at tt in the CI run of commit 8668b6f, with
 the notch core extracted (`python3 -m pienotch.plots
 build/signoff/pienotch_lna/spec/trim/tt doc/plots/s21_s11_tt.png` on that run;
 `make plots` makes it from a run of its own). The datasheet holds S21, S11 and
@@ -147,20 +181,16 @@ none of Lf's loss there. Only the extracted core is judged.
 at 1.71 V, slow and cold at 1.89 V, and the passives against the transistors at
 both temperature ends) and a 20-sample mismatch run of the noise figure at
 ss_hot, from benches/crossings.toml, and writes doc/crossings.rst. The note
-now in doc/ comes from `make crossings` on commit 8668b6f, written again from
-the same runs (`--reuse`) by the generator of commit 37778dd, which reads the
-model row's name in signoff's table. Every binding row holds there, the model
-rows too: the model's S21 stays within 0.27 dB of the transistors' (ss_rclow_cold),
-its notch within 0.52 % (ss_rclow_hot) and its least rejection within 0.70 dB
-(ss_rclow_cold). The rows that the specification sets at typical alone are
-judged at the crossings too, and two of them miss: the supply current (12.85 mA
-at ff_hot_lv and 13.08 mA at ss_rclow_hot) and the stretch noise figure. The
-noise figure at ss_hot stays at or below 4.76 dB in all 20 samples.
+now in doc/ is of the previous design (commit 8668b6f, written again by the
+generator of commit 37778dd): it was not rerun on the design with the modes,
+the replicas and the new output match, so neither the new rows nor the binding
+rows are shown at the crossings yet. Its 20-sample noise run is now held to
+4.7 dB, and was run alone on this design (see Results).
 
 ## Behavioural model
 
 model/pienotch_lna.va is the amplifier as one Verilog-A module,
-`pienotch_lna(RFIN, RFOUT, VDD, VSS, F0, F1, F2, Q0, Q1, Q2, Q3)`, for a system
+`pienotch_lna(RFIN, RFOUT, VDD, VSS, F0, F1, F2, Q0, Q1, Q2, Q3, EN, LG)`, for a system
 designer who simulates the radio around it. It is written as the small-signal
 design equations: the input series resonance of Lg, Cgs1 + Cex and Ls with
 gm1 Ls / Ct as its real part; node X with Ld1 and the notch branch Lf + R_f +
@@ -173,7 +203,8 @@ in section Behavioural model of pienotch-lna architecture.
 
 It is a small-signal model for `.ac` and `.sp` analyses: it holds no bias
 currents, no noise and no compression, so supply current, noise figure and
-P1dB come from the transistor netlist only. OpenVAF compiles it (`make model`
+P1dB come from the transistor netlist only. EN and LG are ports only: the
+model is the amplifier switched on, in high gain. OpenVAF compiles it (`make model`
 into build/model/pienotch_lna.osdi).
 
 The model bench (`signoff sim signoff/pienotch_lna.toml model --corner tt`)
@@ -192,15 +223,18 @@ of a corner, and give it a supply and static trim levels:
 VDD VDD 0 1.8
 VF0 F0 0 1.8
 ...
-NLNA RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 pienotch_lna_fit
+VEN EN 0 1.8
+VLG LG 0 0
+NLNA RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 EN LG pienotch_lna_fit
 ```
 
 The model's worst error against the transistors in the CI run of commit
-8668b6f is 0.146 dB of S21 at 2.44 GHz (ff_cold), 0.33 % of notch frequency
-(ss_hot) and 0.26 dB of least in-band rejection (ff_cold). `make
-model-records` (outside CI) runs the fitted model over all 128 code pairs at
+COMMIT is 0.071 dB of S21 at 2.44 GHz (ff_cold), 0.30 % of notch frequency
+(tt) and 0.19 dB of least in-band rejection (ff_cold). The snippet above, run
+with the tt card of that run and an ideal 1.8 V supply at F = 3, Q = 8, gives
+18.84 dB at 2.44 GHz. `make model-records` (outside CI) runs the fitted model over all 128 code pairs at
 -20 to 85 C and 1.71, 1.8 and 1.89 V and writes the trim map into
-doc/model_records.rst. Its run on commit c284295 rests on the model at all 45
+doc/model_records.rst. Its run on commit c284295, on the previous design, rests on the model at all 45
 conditions (model_notch and model_ir met at each). The model picks F = 3,
 Q = 8 at tt, the pair that the transistor trim picks, with 43.0 dB at 27 C
 and 1.8 V and at least 39.2 dB over the 15 conditions (least at 85 C and
