@@ -48,15 +48,29 @@ that production picks in high gain serve both modes.
 
 ## Results
 
-Figures from the CI run of commit COMMIT (`.ci/run`, which calls `make test`:
-`signoff run signoff/pienotch_lna.toml` and `signoff run signoff/notch_core.toml`),
-on a clean clone with an empty HOME. signoff/notch_core.toml ends SIGNOFF PASS.
-signoff/pienotch_lna.toml ends SIGNOFF OPEN: every row is met except our
-low-gain compression row `p1db_lg`, which misses at ff_cold and stands in
-signoff/pending with its best figure. All five planted faults are caught: the
-start-up fault by the start-up row, the long stage-2 degeneration by the
-model's S21 row, the missing VB1 pull-down by both `bias_off` and `idd_off`,
-and the open bank unit by LVS.
+Figures from two `.ci/run` runs (which call `make test`: `signoff run
+signoff/pienotch_lna.toml` and `signoff run signoff/notch_core.toml`) on clean
+clones with an empty HOME: commit 3796198, alone on the machine, and commit
+97eeb39, whose circuits and benches are the same and whose figures agree to
+the printed digit. signoff/notch_core.toml ends SIGNOFF PASS in both. Neither
+run of signoff/pienotch_lna.toml ends OPEN, so this design is not signed off by
+a run yet:
+
+- The run of 3796198 failed on `bias_off` (3 uV printed in mV, now listed in
+  `as_printed`) and on the stage-2 fault, whose model fit left its range at
+  ss_hot (the gate-bias conductance may now be zero). Both are mended in
+  97eeb39, where `bias_off` is met and all four faults are caught.
+- The run of 97eeb39 lost one trim run (tt, sample 8) to the kernel's
+  out-of-memory killer while `make crossings` shared the machine, and the
+  `out_of_reach` list of `p1db_lg` held text where signoff wants record files.
+  The list was removed afterwards. The ten-sample `ir` figures below come from
+  the run of 3796198.
+
+Every other row is met at every corner except our low-gain compression row
+`p1db_lg`, which misses at ff_cold and stands in signoff/pending with its best
+figure. The planted faults are caught: the start-up fault by the start-up
+row, the long stage-2 degeneration by the model's S21 row, the missing VB1
+pull-down by both `bias_off` and `idd_off`, and the open bank unit by LVS.
 
 Every figure runs the notch core extracted from its layout (capacitance only)
 with the other four cells on their schematics, which is why signoff labels
@@ -89,7 +103,7 @@ low unless a row says otherwise.
 | supply current at F = 7, Q = 15 (mA, our row `idd_all`) | at most 11 | 9.99 | 9.76 | 7.60 | 10.73 | core extracted | met |
 | largest S22, 2.40 to 2.48 GHz (dB, our row `s22`) | at most -10 | -23.01 | -13.74 | -12.16 | -11.62 | core extracted | met |
 | supply current with EN low, F = 7, Q = 15 (uA, our row `idd_off`) | at most 1 | 0.069 | 0.100 | 0.065 | 0.051 | core extracted | met |
-| largest of VB1, VB2, IQ with EN low (mV, our row `bias_off`) | at most 1 | BIASOFF | core extracted | met |
+| largest of VB1, VB2, IQ with EN low (mV, our row `bias_off`) | at most 1 | 0.0015 | 0.0031 | 0.0016 | 0.0017 | core extracted | met |
 | wake-up from EN rising (us, our row `wake`) | at most 2 | 0.64 | 0.68 | 0.65 | 0.55 | core extracted | met |
 | ring across Lf after EN rises, Q = 15 (mV, our row `ring_wake`) | at most 1 | under 1e-5 | under 1e-5 | under 1e-5 | under 1e-5 | core extracted | met |
 | gain step, high minus low gain at 2.44 GHz (dB, our row `gain_step`) | 10 to 14 | 11.84 | 10.44 | 11.74 | 13.03 | core extracted | met |
@@ -126,7 +140,10 @@ A 20-sample mismatch run of the noise figure at ss_hot (`signoff sim
 benches/crossings.toml noise --corner ss_hot -j 2` on commit 97eeb39) gives
 4.43 to 4.60 dB, within our 4.7 dB.
 
-The full CI run took CITIME s on 8 cores, over the 40 minutes we aim at. Trim
+CI on a clean clone took 3434 s on 8 cores with nothing else running (commit
+3796198, whose circuits and benches are those of 97eeb39), over the 40 minutes
+we aim at. The run of 97eeb39 shared the machine for part of its time and is no
+measure of CI time. Trim
 is the slowest bench (44 runs, about 14,200 core-seconds in all, up to 400 s
 each), then the low-gain P1dB sweep (up to 713 s a corner), the supply ramp
 (683 s), stability (399 s) and the ring after wake-up (362 s).
@@ -229,7 +246,7 @@ NLNA RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 EN LG pienotch_lna_fit
 ```
 
 The model's worst error against the transistors in the CI run of commit
-COMMIT is 0.071 dB of S21 at 2.44 GHz (ff_cold), 0.30 % of notch frequency
+97eeb39 is 0.071 dB of S21 at 2.44 GHz (ff_cold), 0.30 % of notch frequency
 (tt) and 0.19 dB of least in-band rejection (ff_cold). The snippet above, run
 with the tt card of that run and an ideal 1.8 V supply at F = 3, Q = 8, gives
 18.84 dB at 2.44 GHz. `make model-records` (outside CI) runs the fitted model over all 128 code pairs at
