@@ -116,7 +116,7 @@ low unless a row says otherwise.
 meets it there but takes the gain step at ff_cold past 14 dB, since low gain
 follows the source network while high gain spreads 7.3 dB over the corners.
 The attempts are in doc/failures.rst (section Low-gain step and its
-compression point) and in the row's `out_of_reach` list.
+compression point).
 
 Rejection is reported on two bases, at 27 C and 1.8 V and as the worst over
 the corner's own conditions and -20 and 85 C at 1.71 and 1.89 V (trim bench,
