@@ -260,10 +260,13 @@ came first:
 The loop gain, broken at the sensing gate, has 40 to 50 dB at DC, a unity
 gain frequency of 46 to 133 MHz and at least 68 degrees of phase margin
 (ff_cold) and 14 dB of gain margin. These figures come from scratch ac runs
-at the four corners, outside the project's benches.
+at the four corners on the bias_gm sheet of commit adcde1d, outside the
+project's benches.
 
 Stage currents at F = 7, Q = 15 (supply bench conditions, transient
-averages, schematic leaf cells with the extracted core, before and after):
+averages, schematic leaf cells with the extracted core; before is commit
+2e4c3e1, after is the bias_gm sheet of commit adcde1d with the other sheets of
+2e4c3e1, scratch runs outside the project's benches):
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +308,7 @@ averages, schematic leaf cells with the extracted core, before and after):
      - 0.26 / 0.55
 
 With the output match of the same delivery, S21 now spreads from 14.70 dB
-(ss_hot) to 21.99 dB (ff_cold), 7.3 dB, against 8.2 dB before. M1 still runs
+(ss_hot) to 21.99 dB (ff_cold) in the CI runs of commits 3796198 and 97eeb39, 7.3 dB, against 8.2 dB before. M1 still runs
 about 6% under its replica at tt, ss_hot and ff_cold, which fits the 1.3 ohm
 of Ls's coil model that degenerates M1 and not MR1.
 
@@ -318,15 +321,17 @@ and -3.0 dB at ff_cold. Re-centring Co with a shunt capacitor CT at the pad
 reached only -7.5 dB at the worst corner, and a smaller Ld2 did no better,
 because more MIM capacitance then set the resonance. A kit resistor RD2
 (res_high_po, about 1.2 kohm) across Ld2 brings the match Q near 3, which the
-corners no longer detune: S22 is at most -11.6 dB at the four corners. RD2 cost
-about 1.5 dB of S21 at ss_hot, and Cc went from 25 x 25 to 30 x 30 um to win
+corners no longer detune: S22 is at most -11.6 dB at the four corners (CI run
+of commit 97eeb39). RD2 cost about 1.5 dB of S21 at ss_hot (scratch sparam runs
+on the lna_output sheet of commit 99c754c), and Cc went from 25 x 25 to 30 x 30 um to win
 part of it back without raising the noise figure. A larger Cc costs input
 P1dB at ff_cold one for one with the gain it adds. Resistive feedback from
 D2 to G3 was left out, since it would load X and the notch.
 
 The lower-Q match selects less against the image, so the rejection after
 trim fell by about 4 dB at every corner (35.6 dB at tt, 31.6 dB at ss_hot
-without mismatch, trim bench on the schematic leaf cells). The model's
+without mismatch, trim bench on the schematic leaf cells with the extracted
+core, lna_output of commit 851e251 and the other sheets of 2e4c3e1). The model's
 output stage gained the conductance g_d2 at D2, returned to VDD as RD2 is.
 
 Low-gain step and its compression point
@@ -337,7 +342,8 @@ VDD in low gain, 105, 75 and 75 um) gives a step of only 4.9 to 6.3 dB, and it
 cannot move the input P1dB, since M1's gate swing is the source EMF times
 the input Q and M1's drain current clips near -15 dBm. Four arrangements
 acting at M1 were tried, each on scratch copies of the sparam and p1db
-benches in low gain:
+benches in low gain, with the other sheets of commit 2e4c3e1 (the fourth is
+commit fb884f3):
 
 1. Switched loads at IN and G alone (a resistor and a capacitor through
    switches). At a low-gain S11 of -10 dB they took about 3.5 dB off the gate
@@ -386,8 +392,8 @@ Noise figure against the frequency code
 
 The noise bench runs at F = 3, Q = 8 at every corner, while trim picks F = 2
 at ss_hot. A scratch copy of the noise bench that steps F at Q = 8, run once at
-ss_hot on the design of this delivery (schematic leaf cells, extracted core),
-gives:
+ss_hot on the circuits of commit 97eeb39 (schematic leaf cells, extracted
+core), gives:
 
 .. list-table::
    :header-rows: 1
@@ -422,7 +428,8 @@ Bench run time
 --------------
 
 The p1db deck kept every node of every step in memory (about 2.3 GB for a
-run) and stepped at 2 ps, 590 s at tt with the extracted core. It now saves
-only v(rfout) and steps at 4 ps (82 points a cycle), which gives the same
-P1dB at tt to 0.01 dB (-19.92 against -19.915 dBm) in 330 s. The ring after
+run) and stepped at 2 ps, 590 s at tt with the extracted core (``signoff
+sim`` on commit c13a199). At 4 ps (82 points a cycle) the same deck gives the
+same P1dB at tt to 0.01 dB (-19.92 against -19.915 dBm) in 330 s, and it now
+saves only v(rfout). The ring after
 wake-up is read with a 40 ps step, 17 points a cycle of the notch loop's mode.
