@@ -43,7 +43,8 @@ bias and the notch device are back at their working points within about
 0.7 us. With LG high, part of M1's current is steered to VDD in the input
 cascode, and a capacitor switched from M1's source to VSS with a switched
 load at its gate lowers M1's gate swing while S11 holds. The gain drops by 10
-to 14 dB and the input P1dB rises to better than -10 dBm. The trim codes
+to 14 dB and the input P1dB rises to -6.7 to -8.5 dBm, except at ff_cold
+(-10.64 dBm, short of the -10 dBm we aim at). The figures are those of Results. The trim codes
 that production picks in high gain serve both modes.
 
 ## Results
