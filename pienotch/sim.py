@@ -15,6 +15,13 @@ ROOT = Path(__file__).resolve().parent.parent
 INCLUDES = ("spice/coil.spice", "spice/pienotch_lna.spice", "benches/fixture.spice")
 CODES = [(f, q) for f in range(8) for q in range(16)]
 
+# ALLOWED RANGE
+# The code pairs that the production trim may pick. The stability bench proves
+# every one of them stable, and a pair that fails anywhere is taken out here.
+ALLOWED_F = range(0, 8)
+ALLOWED_Q = range(0, 16)
+ALLOWED = [(f, q) for f in ALLOWED_F for q in ALLOWED_Q]
+
 # ngspice reports some failures only in its log and still exits 0.
 _FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|aborted|failed!|singular matrix",
                       re.IGNORECASE | re.MULTILINE)
