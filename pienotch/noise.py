@@ -2,19 +2,22 @@
 
 from __future__ import annotations
 
-from . import rf, sim
+from . import rf, sim, trim
 
-FCODE, QCODE = 3, 8  # the pair that trim picks at tt
 T0_CELSIUS = 16.85
 
 
 def main() -> int:
     bench = sim.bench_from_env()
 
+    # A part ships with the pair that the production trim picks for its own
+    # process and sample at 27 C and 1.8 V, and the noise figure moves with F.
+    (fcode, qcode), _ = trim.pick(bench)
+
     # ngspice takes a resistor's noise at the wrong temperature when temp= is
     # given on the instance, so the source is offset from the circuit by dtemp.
     body = f"""
-.param fc={FCODE} qc={QCODE}
+.param fc={fcode} qc={qcode}
 VSUP SUPPLY 0 {{vdd}}
 XBOND SUPPLY VDD bond_wire
 XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 EN LG trim_pins fcode={{fc}} qcode={{qc}}
@@ -31,6 +34,8 @@ XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 EN LG pienotch_lna
     if len(inoise) != 1:
         raise sim.SimulationError(f"{path}: expected one noise point, found {len(inoise)}")
     print(f"nf_db = {rf.noise_figure_db_from_spectrum(inoise[0].real):.6g}")
+    print(f"nf_trim_f = {fcode}")
+    print(f"nf_trim_q = {qcode}")
     return 0
 
 

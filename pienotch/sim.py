@@ -153,15 +153,18 @@ def loop_impedance(path: Path):
     return plot.scale, plot["v(xr)"] + plot["v(lfxb)"]
 
 
-def loop_sweeps(bench: Bench, header: Path) -> dict:
-    """Im(Z_loop) zero crossings for every code pair at the header's conditions."""
+def loop_sweeps(bench: Bench, header: Path, codes: list[tuple[int, int]] = CODES) -> dict:
+    """Im(Z_loop) zero crossings for each code pair at the header's conditions.
+
+    Each pair's sweep is written as z<n>.raw with n = 16 F + Q, whichever pairs are run.
+    """
     control = []
-    for index, (fcode, qcode) in enumerate(CODES):
+    for fcode, qcode in codes:
         control += code_control(fcode, qcode)
-        control += [LOOP_SWEEP, f"write z{index}.raw {LOOP_VECTORS}"]
+        control += [LOOP_SWEEP, f"write z{fcode * 16 + qcode}.raw {LOOP_VECTORS}"]
     text = deck("pienotch-lna notch loop impedance", header, bench.netlist, LOOP, control)
-    files = run(bench.folder, "loop", text, [f"z{index}.raw" for index in range(len(CODES))])
-    return {code: loop_crossings(*loop_impedance(path)) for code, path in zip(CODES, files)}
+    files = run(bench.folder, "loop", text, [f"z{fcode * 16 + qcode}.raw" for fcode, qcode in codes])
+    return {code: loop_crossings(*loop_impedance(path)) for code, path in zip(codes, files)}
 
 
 def command(name: str, main) -> None:
