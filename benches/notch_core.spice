@@ -8,7 +8,7 @@
 * and VSENSE takes the branch current, so Ld1 does not enter the reading.
 * The bias cell feeds IQ, as in the amplifier.
 VSUP VDD 0 {vdd}
-XBIAS VB1 VB2 IQ VDD 0 VDD bias_gm
+XBIAS VB1 VB2 IQ VDD 0 VDD DR1 DR1 DR2 DR2 bias_gm
 .nodeset v(xbias.vn)=0.8 v(xbias.vp)=0.5
 XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 EN LG trim_pins fcode={fc} qcode=15
 XLD1 VDD X coil l=6.0n fq=2.44e9

@@ -58,14 +58,18 @@ MI1, and the rest runs in the diode MRD1 that drives VB1. DR1 settles
 near VDD minus the VSG of MA1, which leaves MP3 and MC1R their headroom
 at ss_cold. A follower from DR1 put DR1 too close to VDD there.
 CC1 is the loop's dominant pole (phase margin 69 to 81 degrees).
-MPUD1 holds DR1 at VDD and MPD1 pulls VB1 to VSS in power-down} 4600 -1200 0 0 0.25 0.25 {}
+MPUD1 holds DR1 at VDD and MPD1 pulls VB1 to VSS in power-down.
+MA1's gate is the pin SENSE1, joined to DR1 in the level above, so
+that the loop bench can open the loop there. CC1 stays on DR1} 4600 -1200 0 0 0.25 0.25 {}
 T {MR2 and MC2R copy M3 and its cascode M4
 at 1/26, one 5 um finger each as in M3.
 RR2 is R3 scaled up by 26.
 MP4 at 3 times the core branch.
 The loop around MA2 sets VB2 as the
 VB1 loop does. MPUD2 and MPD2 act
-in power-down as MPUD1 and MPD1} 5700 -1200 0 0 0.25 0.25 {}
+in power-down as MPUD1 and MPD1.
+SENSE2 and DR2 are joined in the
+level above, as SENSE1 and DR1 are} 5700 -1200 0 0 0.25 0.25 {}
 T {MP5 gives about 58 uA to the
 notch DAC reference. MPD3 pulls IQ
 to VSS in power-down, because a
@@ -452,9 +456,9 @@ N 4720 -480 4720 -440 {lab=DR1}
 N 4720 -480 4760 -480 {lab=DR1}
 N 4760 -480 4800 -480 {lab=DR1}
 N 4800 -480 4880 -480 {lab=DR1}
-N 4880 -480 4940 -480 {lab=DR1}
-N 4940 -480 4940 -640 {lab=DR1}
-N 4940 -640 4980 -640 {lab=DR1}
+N 4880 -480 4900 -480 {lab=DR1}
+N 4940 -560 4940 -640 {lab=SENSE1}
+N 4940 -640 4980 -640 {lab=SENSE1}
 N 4880 -550 4880 -480 {lab=DR1}
 N 4880 -480 4880 -450 {lab=DR1}
 N 4880 -390 4880 500 {lab=VSS}
@@ -541,9 +545,9 @@ N 5820 -480 5820 -440 {lab=DR2}
 N 5820 -480 5860 -480 {lab=DR2}
 N 5860 -480 5900 -480 {lab=DR2}
 N 5900 -480 5980 -480 {lab=DR2}
-N 5980 -480 6040 -480 {lab=DR2}
-N 6040 -480 6040 -640 {lab=DR2}
-N 6040 -640 6080 -640 {lab=DR2}
+N 5980 -480 6000 -480 {lab=DR2}
+N 6040 -560 6040 -640 {lab=SENSE2}
+N 6040 -640 6080 -640 {lab=SENSE2}
 N 5980 -550 5980 -480 {lab=DR2}
 N 5980 -480 5980 -450 {lab=DR2}
 N 5980 -390 5980 500 {lab=VSS}
@@ -1505,3 +1509,7 @@ C {devices/opin.sym} 7200 -580 0 0 {name=p3 lab=IQ}
 C {devices/iopin.sym} -1300 -700 0 1 {name=p4 lab=VDD}
 C {devices/iopin.sym} -1300 500 0 1 {name=p5 lab=VSS}
 C {devices/ipin.sym} -1300 -780 0 0 {name=p6 lab=EN}
+C {devices/opin.sym} 4900 -480 0 0 {name=p7 lab=DR1}
+C {devices/ipin.sym} 4940 -560 3 0 {name=p8 lab=SENSE1}
+C {devices/opin.sym} 6000 -480 0 0 {name=p9 lab=DR2}
+C {devices/ipin.sym} 6040 -560 3 0 {name=p10 lab=SENSE2}

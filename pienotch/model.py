@@ -102,7 +102,7 @@ def block_body(point: dict[str, float], coils: dict[str, Coil]) -> str:
     lines = [
         ".param a1=1 a2=0 a3=0",
         f"VSUP VDD 0 {point['vdd']:.6g}",
-        "XBIAS VB1 VB2 IQ VDD 0 VDD bias_gm",
+        "XBIAS VB1 VB2 IQ VDD 0 VDD DR1 DR1 DR2 DR2 bias_gm",
         f"XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 EN LG trim_pins fcode={FIXED[0]} qcode={FIXED[1]}",
         f"VCORE G 0 dc {point['g']:.6g}",
         "XNC G IQ VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 notch_core",
@@ -161,7 +161,7 @@ def core_sweeps(bench: sim.Bench, point: dict[str, float]):
     body = "\n".join([
         ".param fc=0 qc=0",
         f"VSUP VDD 0 {point['vdd']:.6g}",
-        "XBIAS VB1 VB2 IQ VDD 0 VDD bias_gm",
+        "XBIAS VB1 VB2 IQ VDD 0 VDD DR1 DR1 DR2 DR2 bias_gm",
         "XPINS VDD F0 F1 F2 Q0 Q1 Q2 Q3 EN LG trim_pins fcode={fc} qcode={qc}",
         f"VCORE G 0 dc {point['g']:.6g} ac 1",
         "XNC G IQ VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 notch_core",

@@ -1,9 +1,10 @@
 ** Sorted netlist lines of bias_gm, written by device_lines() in tests/test_sheets.py
 ** from the sheet's netlist once the power-down, low-gain and output-match devices
-** were drawn. The test checks that the sheet netlists to exactly these lines.
-*.PININFO VB1:O VB2:O IQ:O VDD:B VSS:B EN:I
+** were drawn and the replica loops' split pins added. The test checks that the
+** sheet netlists to exactly these lines.
+*.PININFO VB1:O VB2:O IQ:O VDD:B VSS:B EN:I DR1:O SENSE1:I DR2:O SENSE2:I
 .ends
-.subckt bias_gm VB1 VB2 IQ VDD VSS EN
+.subckt bias_gm VB1 VB2 IQ VDD VSS EN DR1 SENSE1 DR2 SENSE2
 CW_DR1 DR1 VSS 5f m=1
 CW_DR2 DR2 VSS 5f m=1
 CW_EN EN VSS 5f m=1
@@ -20,8 +21,8 @@ CW_VNC VNC VSS 5f m=1
 CW_VP VP VSS 5f m=1
 XCC1 DR1 VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 m=1
 XCC2 DR2 VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 m=1
-XMA1 OA1 DR1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMA2 OA2 DR2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMA1 OA1 SENSE1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMA2 OA2 SENSE2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMC1R DR1 VDD N1R VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMC2R DR2 VDD N3R VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMCN VSS VN VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
