@@ -74,7 +74,7 @@ let t2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
 * Every crossing between two points is interpolated on the log-frequency grid.
 * The phase margin is the least of 180 + phase(T) at every 0 dB crossing,
 * wrapped into (-180, 180] degrees, and the gain margin the least of -|T| in dB
-* at every crossing of the negative real axis.
+* at every crossing of the negative real axis. fc is the highest 0 dB crossing.
 *
 * A figure that the sweep cannot decide is printed as -999, which fails its
 * row. A loop that never crosses 0 dB has no phase margin, since it either does
@@ -89,11 +89,13 @@ foreach loop 1 2
     set pm_name = pm1_deg
     set gm_name = gm1_db
     set dc_name = t1_dc_db
+    set fc_name = fc1_mhz
   else
     let t = t2
     set pm_name = pm2_deg
     set gm_name = gm2_db
     set dc_name = t2_dc_db
+    set fc_name = fc2_mhz
   end
   let n = length(t)
   let tdb = db(t)
@@ -105,12 +107,15 @@ foreach loop 1 2
   let pb = phase[1,n-1]
   let sa = psi[0,n-2]
   let sb = psi[1,n-1]
+  let fa = real(frequency[0,n-2])
+  let fb = real(frequency[1,n-1])
 
   let cross = ((ga ge 0) and (gb lt 0)) or ((ga lt 0) and (gb ge 0))
   let share = cross*ga/(cross*(ga - gb) + 1 - cross)
   let margin = 180 + pa + share*(pb - pa)
   let margin = margin - 360*ceil((margin - 180)/360)
   let pm = vecmin(cross*margin + (1 - cross)*1e3)
+  let fc_mhz = vecmax(cross*fa*exp(share*ln(fb/fa)))/1e6
 
   let turn = (((sa ge 0) and (sb lt 0)) or ((sa lt 0) and (sb ge 0))) and (abs(sa - sb) lt 180)
   let share = turn*sa/(turn*(sa - sb) + 1 - turn)
@@ -121,6 +126,7 @@ foreach loop 1 2
   echo "$dc_name = $&dc_db"
   if pm >= 1e3
     let pm = -999
+    let fc_mhz = -999
     echo "loop $loop: |T| never crosses 0 dB from 1 Hz to 10 GHz (from $&dc_db to $&top_db dB)"
   end
   if top_db >= 0
@@ -135,6 +141,7 @@ foreach loop 1 2
     let pm = -999
     let gm = -999
   end
+  echo "$fc_name = $&fc_mhz"
   echo "$pm_name = $&pm"
   echo "$gm_name = $&gm"
   if pm < pm_deg
