@@ -433,3 +433,92 @@ sim`` on commit c13a199). At 4 ps (82 points a cycle) the same deck gives the
 same P1dB at tt to 0.01 dB (-19.92 against -19.915 dBm) in 330 s, and it now
 saves only v(rfout). The ring after
 wake-up is read with a 40 ps step, 17 points a cycle of the notch loop's mode.
+
+Replica loops
+-------------
+
+Each loop of bias_gm that holds a replica at the reference current (MA1, MD1,
+MM1 and MRD1 around MR1 for VB1, and the same devices of index 2 around MR2 for
+VB2) is opened by the bias loop bench where MA1's gate (pin SENSE1) meets the
+replica's drain (pin DR1), and likewise at SENSE2 and DR2. The two joins are
+made in pienotch_lna, one level above bias_gm, so the bench still finds them
+once the cell is drawn. CC1 and CC2 stay on the drain side. The bench runs the
+whole amplifier in the bench fixture at F = 3, Q = 8 with both ports in
+50 ohm, and combines a voltage and a current injection at each join
+(Middlebrook) into the loop gain T from 1 Hz to 10 GHz.
+
+The voltage injection alone was not enough. Its ratio adds the impedance of
+the drain side over that of MA1's gate to the loop gain, which at high
+frequency is set by MA1's gate capacitance against CC1 and levels off near
+-24 dB above 1 GHz. On its own it read the gain margin of the VB1 loop as
+30.1 dB instead of 20.7 dB at tt, and it found no -180 degree crossing at all
+in the VB2 loop. The current injection takes that load out. We checked the
+combination on a toy loop of two RC nodes and a transconductor, where it
+matched the loop gain written out by hand.
+
+A margin that the sweep cannot decide is printed as -999, so it fails its row
+rather than passing by default. That is the phase margin of a loop that never
+crosses 0 dB or is still above it at 10 GHz, and the gain margin of a loop
+whose phase never reaches -180 degrees. With EN low the core is off, and the
+bench prints -999 for every margin with the reason.
+
+Both rows are met at the four corners. The figures below are from the
+schematic leaf cells with the extracted notch core (``signoff sim
+signoff/pienotch_lna.toml bias_loop --corner CORNER`` on commit 99d348a):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - VB1 loop, DC gain (dB)
+     - 40.8
+     - 39.7
+     - 49.9
+     - 44.2
+   * - VB1 loop, 0 dB crossing (MHz)
+     - 53.1
+     - 43.0
+     - 49.0
+     - 123.0
+   * - VB1 loop, phase margin (degrees)
+     - 79.4
+     - 79.5
+     - 79.4
+     - 70.1
+   * - VB1 loop, gain margin (dB)
+     - 20.7
+     - 21.0
+     - 22.1
+     - 15.1
+   * - VB2 loop, DC gain (dB)
+     - 33.9
+     - 29.1
+     - 44.5
+     - 40.2
+   * - VB2 loop, 0 dB crossing (MHz)
+     - 16.2
+     - 11.1
+     - 14.6
+     - 38.5
+   * - VB2 loop, phase margin (degrees)
+     - 82.1
+     - 82.9
+     - 81.1
+     - 80.2
+   * - VB2 loop, gain margin (dB)
+     - 30.9
+     - 32.3
+     - 32.6
+     - 25.2
+
+The VB1 loop at ff_cold is the closest to its limits (70.1 degrees against
+45, 15.1 dB against 10), since its crossing moves up towards the poles near
+0.5 GHz there. Without CC1 (the planted fault, on a copy at tt) the VB1 loop
+crosses 0 dB at 566 MHz with -6.4 degrees of phase margin and -0.87 dB of
+gain margin, so it oscillates and ``bias_pm`` misses. The split pins leave
+S21 at tt at 18.85 dB (``signoff sim signoff/pienotch_lna.toml sparam
+--corner tt`` on commit e8e8ab5), as before.
