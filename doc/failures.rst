@@ -452,7 +452,8 @@ the drain side over that of MA1's gate to the loop gain, which at high
 frequency is set by MA1's gate capacitance against CC1 and levels off near
 -24 dB above 1 GHz. On its own it read the gain margin of the VB1 loop as
 30.1 dB instead of 20.7 dB at tt, and it found no -180 degree crossing at all
-in the VB2 loop. The current injection takes that load out. We checked the
+in the VB2 loop (a copy of the bench that also writes both ratios, on the
+circuits of commit 99d348a). The current injection takes that load out. We checked the
 combination on a toy loop of two RC nodes and a transconductor, where it
 matched the loop gain written out by hand.
 
@@ -516,8 +517,9 @@ signoff/pienotch_lna.toml bias_loop --corner CORNER`` on commit 99d348a):
      - 25.2
 
 The VB1 loop at ff_cold is the closest to its limits (70.1 degrees against
-45, 15.1 dB against 10), since its crossing moves up towards the poles near
-0.5 GHz there. Without CC1 (the planted fault, on a copy at tt) the VB1 loop
+45, 15.1 dB against 10), because its higher gain there puts the 0 dB crossing
+at 123 MHz, closer to where the phase passes -180 degrees (about 0.5 GHz at
+tt). Without CC1 (the planted fault, on a copy at tt) the VB1 loop
 crosses 0 dB at 566 MHz with -6.4 degrees of phase margin and -0.87 dB of
 gain margin, so it oscillates and ``bias_pm`` misses. The split pins leave
 S21 at tt at 18.85 dB (``signoff sim signoff/pienotch_lna.toml sparam
