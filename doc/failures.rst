@@ -453,15 +453,15 @@ frequency is set by MA1's gate capacitance against CC1 and levels off near
 -24 dB above 1 GHz. On its own it read the gain margin of the VB1 loop as
 30.1 dB instead of 20.7 dB at tt, and it found no -180 degree crossing at all
 in the VB2 loop (a copy of the bench that also writes both ratios, on the
-circuits of commit 99d348a). The current injection takes that load out. We checked the
-combination on a toy loop of two RC nodes and a transconductor, where it
-matched the loop gain written out by hand.
+circuits of commit 99d348a). The current injection takes that load out. We
+checked the combination on a toy loop of two RC nodes and a transconductor,
+where it matched the loop gain written out by hand.
 
 A margin that the sweep cannot decide is printed as -999, so it fails its row
 rather than passing by default. That is the phase margin of a loop that never
 crosses 0 dB or is still above it at 10 GHz, and the gain margin of a loop
-whose phase never reaches -180 degrees. With EN low the core is off, and the
-bench prints -999 for every margin with the reason.
+whose phase never reaches -180 degrees. A copy of the bench with EN low, where
+the core is off, prints -999 for every margin with the reason.
 
 Both rows are met at the four corners. The figures below are from the
 schematic leaf cells with the extracted notch core (``signoff sim
