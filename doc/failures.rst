@@ -524,3 +524,48 @@ crosses 0 dB at 566 MHz with -6.4 degrees of phase margin and -0.87 dB of
 gain margin, so it oscillates and ``bias_pm`` misses. The split pins leave
 S21 at tt at 18.85 dB (``signoff sim signoff/pienotch_lna.toml sparam
 --corner tt`` on commit e8e8ab5), as before.
+
+Allowed range of the production trim
+------------------------------------
+
+The trim used to drop a pair whose loop margin at 27 C was under 1.5 ohm, to
+cover the drift to -20 C, and a pair whose notch loop had no crossing of
+Im(Z_loop) = 0 below its notch. A tester cannot see either, so the pairs that
+the procedure may pick are now one allowed range (``ALLOWED_F`` and
+``ALLOWED_Q`` in pienotch/sim.py), and the stability bench holds the loop
+margin and K over that range at every corner, and in eight mismatch samples
+at ff_cold (rows ``k_mc`` and ``loop_margin_mc``). The cold end is judged
+directly there, so the 1.5 ohm guard is gone.
+
+The second test guarded the plan's reading of the loop: the mode that can
+oscillate sits 12 to 30% below the notch, and a pair without a crossing there
+looked like a sweep that had missed the mode. The search and loop sweeps of
+the old trim at ff_cold (``signoff sim signoff/pienotch_lna.toml trim
+--corner ff_cold --samples 0`` on commit f70f13d, read back from its search
+and z raw files) show what those pairs are:
+
+- 26 pairs, all of F = 0 (Q = 0 to 15) and of F = 1 (Q = 0 to 9), whose
+  notch lies at 1.71 to 1.94 GHz, well above the image band;
+- each has one crossing only, at 2.54 to 2.69 GHz, near the resonance of node
+  X, where Re(Z_loop) is +19.4 to +22.1 ohm;
+- their rejection is 11.4 to 21.2 dB against 39.5 dB at the picked pair, so
+  no part at this corner would pick them.
+
+A loop without a series resonance below the notch has no mode there to
+oscillate, and the stability bench already takes the margin at every crossing
+from 0.1 to 10 GHz and fails a pair that has none. The test therefore guarded
+nothing that the stability rows do not judge, and the allowed range keeps
+those pairs: every code pair is in it as long as every pair meets ``k``,
+``k_mc``, ``loop_margin`` and ``loop_margin_mc``.
+
+Loop sweep step
+---------------
+
+The notch loop sweep went from 100 to 50 points a decade. The margin moves by
+at most 0.12 ohm over the 128 pairs (17.89 against 17.93 ohm at the worst
+pair at ff_cold, and 0.46 ohm at 25 points a decade), read by taking every
+other point of the 100-point sweeps of ``signoff sim signoff/pienotch_lna.toml
+stability --corner ff_cold --samples 0`` on commit f70f13d, and the 50-point
+run at ff_cold gives 17.931 ohm. The operating point at each code pair costs
+more than the sweep, so the bench at tt still took 262 s (about 320 s
+before) beside other runs.

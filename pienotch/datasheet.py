@@ -406,8 +406,8 @@ def loop_margins(run: Run) -> dict:
     for corner in run.corner_names:
         folder = run.bench_folder("stability", corner)
         by_code = []
-        for index, code in enumerate(sim.CODES):
-            path = need(folder / f"z{index}.raw")
+        for code in sim.ALLOWED:
+            path = need(folder / f"z{code_index(code)}.raw")
             try:
                 found = sim.loop_crossings(*sim.loop_impedance(path))
             except RawFileError as error:

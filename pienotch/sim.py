@@ -144,7 +144,7 @@ LCHOKEB XB LFXB 1
 IBRANCH 0 LFXB dc 0 ac 1
 """
 
-LOOP_SWEEP = "ac dec 100 0.1g 10g"
+LOOP_SWEEP = "ac dec 50 0.1g 10g"
 LOOP_VECTORS = "v(xr) v(lfxb)"
 
 
