@@ -64,6 +64,12 @@ plots: netlists layout model
 model-records: netlists layout model
 	$(PYTHON) -m pienotch.records doc/model_records.rst --jobs 1 --parallel 2
 
+# The production trim beside the exhaustive pick at every locked corner and ir
+# sample, outside CI
+.PHONY: trim-records
+trim-records: netlists layout model
+	$(PYTHON) -m pienotch.trim_records doc/trim_records.rst --jobs $(JOBS)
+
 # Every bench at the crossing corners of benches/crossings.toml, outside CI
 .PHONY: crossings
 crossings: netlists layout model

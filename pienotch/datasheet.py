@@ -285,7 +285,7 @@ class Trim:
     corner: str
     sample: int | None
     pair: tuple[int, int]
-    pairs_kept: int
+    measurements: int
     before_at_trim: float
     after_at_trim: float
     before_worst: float
@@ -295,7 +295,7 @@ class Trim:
 def trim_result(run: Run, corner: str, sample: int | None) -> Trim:
     """Rejection before and after trim, from the raw files of one trim run."""
     folder = run.bench_folder("trim", corner, sample)
-    printed = read_bench_figures(folder, ["trim_f", "trim_q", "pairs_kept", "ir_before_at_trim_db",
+    printed = read_bench_figures(folder, ["trim_f", "trim_q", "trim_measurements", "ir_before_at_trim_db",
                                           "ir_at_trim_db", "ir_before_db", "ir_db"])
     pair = (int(printed["trim_f"].real), int(printed["trim_q"].real))
 
@@ -314,7 +314,7 @@ def trim_result(run: Run, corner: str, sample: int | None) -> Trim:
     after_worst = min(least(folder / f"{prefix}0.raw") for prefix in prefixes)
     before_worst = min(least(folder / f"{prefix}{default_index}.raw") for prefix in prefixes)
 
-    result = Trim(corner, sample, pair, int(printed["pairs_kept"].real), before_at_trim, after_at_trim,
+    result = Trim(corner, sample, pair, int(printed["trim_measurements"].real), before_at_trim, after_at_trim,
                   before_worst, after_worst)
     for name, value in (("ir_before_at_trim_db", before_at_trim), ("ir_at_trim_db", after_at_trim),
                         ("ir_before_db", before_worst), ("ir_db", after_worst)):
@@ -587,12 +587,10 @@ def trim_section(sources: Sources, results: list[Trim]) -> list[str]:
     lines = heading("Trim", "-")
     lines += paragraph(
         f"Production picks both codes at {trim.TRIM_TEMP:g} C and {trim.TRIM_VDD:g} V, for each "
-        "process corner and for each mismatch sample. Every one of the 128 code pairs is swept "
-        "from 1.3 to 2.6 GHz, and its notch loop impedance from 0.1 to 10 GHz. A pair is dropped "
-        "when its loop has no crossing below its notch, or when its loop margin is below "
-        f"{trim.GUARD_OHM:g} ohm. The guard covers the drift of the coil's loss and of gm_f from "
-        f"{trim.TRIM_TEMP:g} C to -20 C, so a pair kept at {trim.TRIM_TEMP:g} C stays stable when "
-        "cold. Of the pairs kept, the one with the largest least in-band rejection is taken.")
+        f"process corner and for each mismatch sample, from at most {trim.MAX_MEASUREMENTS} S21 "
+        "sweeps from 1.3 to 2.6 GHz at the ports. The notch frequency sets F, a search along Q "
+        "follows, and the pair with the largest least in-band rejection is taken. A part below "
+        f"{trim.PASS_LIMIT_DB:g} dB at {trim.TRIM_TEMP:g} C is rejected.")
     lines += paragraph(
         f"The pair is then checked at the corner's own conditions and at the ends of the ranges "
         f"({ends}). The rejection after trim is the least of these. The untrimmed default pair "
@@ -606,10 +604,10 @@ def trim_section(sources: Sources, results: list[Trim]) -> list[str]:
     rows = []
     for result in results:
         rows.append([result.corner, "nominal" if result.sample is None else str(result.sample),
-                     str(result.pair[0]), str(result.pair[1]), str(result.pairs_kept),
+                     str(result.pair[0]), str(result.pair[1]), str(result.measurements),
                      number(result.before_at_trim), number(result.after_at_trim),
                      number(result.before_worst), number(result.after_worst)])
-    lines += list_table(["corner", "sample", "F", "Q", "pairs kept",
+    lines += list_table(["corner", "sample", "F", "Q", "measurements",
                          f"before, {trim.TRIM_TEMP:g} C (dB)", f"after, {trim.TRIM_TEMP:g} C (dB)",
                          "before, worst (dB)", "after, worst (dB)"], rows)
     return lines

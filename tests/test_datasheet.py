@@ -43,7 +43,7 @@ def trim_folder(run):
     (folder / "header_check1.spice").write_text(".temp -20\n.param vdd=1.71\n")
     (folder / "command.log").write_text(
         "ir_before_at_trim_db = 30\nir_before_db = 31\nir_at_trim_db = 40\nir_db = 39\n"
-        "trim_f = 2\ntrim_q = 9\npairs_kept = 100\n")
+        "trim_f = 2\ntrim_q = 9\ntrim_measurements = 9\n")
     return folder
 
 
