@@ -121,6 +121,8 @@ def climb(tester: Tester, line: list, start: int, step: int) -> int:
     """Index of the best pair along one line of pairs: a pattern search whose step halves
     whenever neither neighbour at that step is better. It stops early when the budget is spent."""
     best = start
+    if not tester.spare([line[best]]):
+        return best
     tester.take(line[best])
     while step >= 1:
         around = sorted({min(max(best + offset, 0), len(line) - 1) for offset in (-step, step)} - {best})
@@ -171,19 +173,27 @@ def search(measure, allowed_f, allowed_q, label: str = "part", pass_limit: float
                        f"({notch(low - 1) / 1e9:.3f} GHz at F = {fcodes[-1]})")
     bracket = [index for index in (low - 1, low) if 0 <= index < len(fcodes)]
     row = [(fcode, qcodes[qstart]) for fcode in fcodes]
-    findex = max(bracket, key=lambda index: tester.take(row[index]))
-    findex = climb(tester, row, findex, 1)
+    bracket.sort(key=lambda index: tester.take(row[index]), reverse=True)
 
-    # Q CODE ALONG THE BEST F
-    qindex = climb(tester, [(fcodes[findex], qcode) for qcode in qcodes], qstart, max(1, len(qcodes) // 4))
+    def qline(findex: int) -> list:
+        return [(fcodes[findex], qcode) for qcode in qcodes]
 
-    # Q shifts the notch a little, so F is tried again at the new Q while the budget lasts.
+    # Q CODE ALONG BOTH BRACKETING F
+    # Q moves the notch a little, so when the notch lies between two codes the
+    # best Q of one F row can differ from the other's. Both rows are searched.
+    qindex = climb(tester, qline(bracket[0]), qstart, max(1, len(qcodes) // 4))
+    if len(bracket) > 1:
+        climb(tester, qline(bracket[1]), qindex, max(1, len(qcodes) // 8))
+
+    # F AND Q AGAIN AROUND THE BEST PAIR
+    (fcode, qcode), _ = tester.best()
+    findex, qindex = fcodes.index(fcode), qcodes.index(qcode)
     while True:
         moved = climb(tester, [(fcode, qcodes[qindex]) for fcode in fcodes], findex, 1)
         if moved == findex:
             break
         findex = moved
-        qindex = climb(tester, [(fcodes[findex], qcode) for qcode in qcodes], qindex, 1)
+        qindex = climb(tester, qline(findex), qindex, 1)
 
     pair, ir_db = tester.best()
     if pass_limit is not None and ir_db < pass_limit:

@@ -106,7 +106,7 @@ def test_pick_matches_the_exhaustive_best(best_f, best_q):
 
 @pytest.mark.parametrize("best_f", np.arange(-0.4, 7.45, 0.3))
 @pytest.mark.parametrize("best_q", [0, 2, 5, 8, 11, 15])
-@pytest.mark.parametrize("tilt_hz", [-1.5e6, 0.0, 1.5e6])
+@pytest.mark.parametrize("tilt_hz", [-3e6, -1.5e6, 0.0, 1.5e6, 3e6])
 def test_pick_between_codes(best_f, best_q, tilt_hz):
     result, _, best_db = run(Part(best_f, best_q, tilt_hz=tilt_hz))
     assert result.ir_db >= best_db - 0.5
