@@ -15,6 +15,7 @@ IMAGE = (BAND[0] - 1e9, BAND[1] - 1e9)
 SWEEP = "sp lin 261 1.3g 2.6g"
 NOTCH_TOP = 2.0e9
 MAX_MEASUREMENTS = 16
+ROW_SPREAD_DB = 5.0  # Q moves the rejection along the best F by 3.5 dB at most
 
 # The pass limit at 27 C and 1.8 V is 20 dB plus the largest drop from there to
 # the range ends and to low gain in doc/trim_records.rst, so that a part that
@@ -180,9 +181,10 @@ def search(measure, allowed_f, allowed_q, label: str = "part", pass_limit: float
 
     # Q CODE ALONG BOTH BRACKETING F
     # Q moves the notch a little, so when the notch lies between two codes the
-    # best Q of one F row can differ from the other's. Both rows are searched.
+    # best Q of one F row can differ from the other's. The second row is
+    # searched too unless it starts too far down to catch up.
     qindex = climb(tester, qline(bracket[0]), qstart, max(1, len(qcodes) // 4))
-    if len(bracket) > 1:
+    if len(bracket) > 1 and tester.take(row[bracket[1]]) >= tester.best()[1] - ROW_SPREAD_DB:
         climb(tester, qline(bracket[1]), qindex, max(1, len(qcodes) // 8))
 
     # F AND Q AGAIN AROUND THE BEST PAIR
