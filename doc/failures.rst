@@ -433,3 +433,45 @@ sim`` on commit c13a199). At 4 ps (82 points a cycle) the same deck gives the
 same P1dB at tt to 0.01 dB (-19.92 against -19.915 dBm) in 330 s, and it now
 saves only v(rfout). The ring after
 wake-up is read with a 40 ps step, 17 points a cycle of the notch loop's mode.
+
+Production trim
+---------------
+
+The trim now picks F and Q from at most 16 S21 sweeps at the ports (see the
+note Production trim). Its first search set F by bisection on the notch
+frequency at Q = 8, searched Q along that F alone and then tried F - 1 and
+F + 1 at the new Q. It met the exhaustive pick on every synthetic part whose
+notch Q does not move, but it fell up to 1.6 dB short on parts whose notch Q
+moves by 3 MHz a code. There the rejection forms a diagonal ridge: when the
+notch lies between two F codes, the best Q of one F row is not that of the
+other, and a search along one row stops on a maximum of its own. Q is now
+also searched along the second bracketing F whenever that row starts within
+5 dB of the best, which leaves no miss over 0.5 dB up to 4 MHz a code on the
+test parts. On a notch whose rejection falls about 15 dB for each F code,
+three times what the amplifier shows, the ridge still holds a second maximum,
+and four such parts stay in the tests as listed misses. At tt the notch moves
+by 25 MHz from Q = 0 to Q = 15 at F = 3 (1.7 MHz a code against 65 MHz for
+each F code), and the procedure takes 9 sweeps.
+
+The pass limit was first set from the figures at tt without mismatch (9.4 dB
+from 27 C to low gain, so 29.4 dB). The trim records at tt then showed
+9.65 dB in sample 1 (``make trim-records`` at tt with 2 samples, commit
+221179f), so the limit is now 29.7 dB. The records over every corner and
+sample can raise it again.
+
+The old trim dropped a pair when Z_loop had no crossing of its imaginary
+part below the pair's notch. That test came with the loop probe, after the
+design review found that a trim sweep starting above the loop's mode could
+pick a pair unstable at 1.1 GHz. A pair was kept only if its loop mode had
+been seen and judged below the notch. The production trim cannot probe the loop,
+so stability now rests on the allowed range that the stability bench proves.
+We looked at tt without mismatch (the loop probe of the old trim run by hand
+on commit 221179f, with the notch read from the exhaustive sweeps of the
+trim records). Exactly the 16 pairs at F = 0 have no crossing below the
+notch. Each has one crossing, near 2.51 to 2.58 GHz, with 16.8 to 18.2 ohm,
+and the 1.5 ohm margin guard dropped no pair. So the test took out F = 0 at
+tt and kept 112 pairs. The
+stability bench's ``loop_margin`` row judges every crossing but does not ask
+for one below the notch, and its least margin at tt (16.8 ohm) is that of
+F = 0, Q = 0. No pick of the CI runs lies at F = 0, where the notch sits
+near 1.78 GHz at tt.
