@@ -439,19 +439,24 @@ Production trim
 
 The trim now picks F and Q from at most 16 S21 sweeps at the ports (see the
 note Production trim). Its first search set F by bisection on the notch
-frequency at Q = 8, searched Q along that F alone and then tried F - 1 and
-F + 1 at the new Q. It met the exhaustive pick on every synthetic part whose
-notch Q does not move, but it fell up to 1.6 dB short on parts whose notch Q
-moves by 3 MHz a code. There the rejection forms a diagonal ridge: when the
-notch lies between two F codes, the best Q of one F row is not that of the
-other, and a search along one row stops on a maximum of its own. Q is now
-also searched along the second bracketing F whenever that row starts within
-5 dB of the best, which leaves no miss over 0.5 dB up to 4 MHz a code on the
-test parts. On a notch whose rejection falls about 15 dB for each F code,
-three times what the amplifier shows, the ridge still holds a second maximum,
-and four such parts stay in the tests as listed misses. At tt the notch moves
-by 25 MHz from Q = 0 to Q = 15 at F = 3 (1.7 MHz a code against 65 MHz for
-each F code), and the procedure takes 9 sweeps.
+frequency at Q = 8, searched Q along that F alone and then tried F - 1 and F + 1
+at the new Q. On the synthetic parts of the trim tests it met the exhaustive
+pick wherever Q does not move the notch, but it fell up to 1.6 dB short where
+Q moves the notch by 3 MHz a code. There the rejection forms a diagonal ridge.
+When the notch lies between two F codes, the best Q of one F row is not that
+of the other, and a search along one row stops on a maximum of its own. Q is
+now also searched along the second bracketing F whenever that row starts
+within 5 dB of the best. No test part then misses by more than 0.5 dB with Q
+moving the notch by up to 3 MHz a code. In scratch runs at 4 MHz a code, 2 of
+324 parts with a broader notch still missed, by up to 0.62 dB. On a notch
+whose rejection falls about 11 dB for each F code off the best, twice what the
+amplifier shows, the ridge still holds a second maximum, and four such parts
+stay in the tests as listed misses.
+
+The amplifier is far from that. In the exhaustive sweeps of the trim records
+at tt (notch core extracted, commit 221179f), Q moves the notch by 25 MHz from
+Q = 0 to Q = 15 at F = 3 (1.7 MHz a code against about 65 MHz for each F
+code), and the procedure takes 9 sweeps.
 
 The pass limit was first set from the figures at tt without mismatch (9.4 dB
 from 27 C to low gain, so 29.4 dB). The trim records at tt then showed

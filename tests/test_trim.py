@@ -141,10 +141,10 @@ def test_pick_stays_inside_a_smaller_range(allowed_f, allowed_q, best_f, best_q)
     assert result.ir_db >= best_db - 0.5
 
 
-# Listed misses: on a notch whose rejection falls about 15 dB for each F code
-# (three times what the amplifier shows) and that Q moves by 3 MHz a code (twice
-# the amplifier's), the rejection forms a diagonal ridge with a second maximum,
-# and the search can stop there, up to 2 dB short of the exhaustive pick.
+# Listed misses: on a notch whose rejection falls about 11 dB for each F code off
+# the best (twice what the amplifier shows) and that Q moves by 3 MHz a code
+# (twice the amplifier's), the rejection forms a diagonal ridge with a second
+# maximum, and the search can stop there, up to 2 dB short of the exhaustive pick.
 @pytest.mark.xfail(reason="a steep diagonal ridge holds a second maximum that the search can stop on",
                    strict=True)
 @pytest.mark.parametrize("best_f, best_q, tilt_hz", [(0.5, 5, -3e6), (0.8, 0, 3e6), (2.3, 0, -3e6),
