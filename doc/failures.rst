@@ -569,3 +569,50 @@ stability --corner ff_cold --samples 0`` on commit f70f13d, and the 50-point
 run at ff_cold gives 17.931 ohm. The operating point at each code pair costs
 more than the sweep, so the bench at tt still took 262 s (about 320 s
 before) beside other runs.
+
+Production trim
+---------------
+
+The trim now picks F and Q from at most 16 S21 sweeps at the ports (see the
+note Production trim). Its first search set F by bisection on the notch
+frequency at Q = 8, searched Q along that F alone and then tried F - 1 and F + 1
+at the new Q. On the synthetic parts of the trim tests it met the exhaustive
+pick wherever Q does not move the notch, but it fell up to 1.6 dB short where
+Q moves the notch by 3 MHz a code. There the rejection forms a diagonal ridge.
+When the notch lies between two F codes, the best Q of one F row is not that
+of the other, and a search along one row stops on a maximum of its own. Q is
+now also searched along the second bracketing F whenever that row starts
+within 5 dB of the best. No test part then misses by more than 0.5 dB with Q
+moving the notch by up to 3 MHz a code. In scratch runs at 4 MHz a code, 2 of
+324 parts with a broader notch still missed, by up to 0.62 dB. On a notch
+whose rejection falls about 11 dB for each F code off the best, twice what the
+amplifier shows, the ridge still holds a second maximum, and four such parts
+stay in the tests as listed misses.
+
+The amplifier is far from that. In the exhaustive sweeps of the trim records
+at tt (notch core extracted, commit 221179f), Q moves the notch by 25 MHz from
+Q = 0 to Q = 15 at F = 3 (1.7 MHz a code against about 65 MHz for each F
+code), and the procedure takes 9 sweeps.
+
+The pass limit was first set from the figures at tt without mismatch (9.4 dB
+from 27 C to low gain, so 29.4 dB). The trim records at tt then showed
+9.65 dB in sample 1 (``make trim-records`` at tt with 2 samples, commit
+221179f), so the limit is now 29.7 dB. The records over every corner and
+sample can raise it again.
+
+The old trim dropped a pair when Z_loop had no crossing of its imaginary
+part below the pair's notch. That test came with the loop probe, after the
+design review found that a trim sweep starting above the loop's mode could
+pick a pair unstable at 1.1 GHz. A pair was kept only if its loop mode had
+been seen and judged below the notch. The production trim cannot probe the loop,
+so stability now rests on the allowed range that the stability bench proves.
+We looked at tt without mismatch (the loop probe of the old trim run by hand
+on commit 221179f, with the notch read from the exhaustive sweeps of the
+trim records). Exactly the 16 pairs at F = 0 have no crossing below the
+notch. Each has one crossing, near 2.51 to 2.58 GHz, with 16.8 to 18.2 ohm,
+and the 1.5 ohm margin guard dropped no pair. So the test took out F = 0 at
+tt and kept 112 pairs. The
+stability bench's ``loop_margin`` row judges every crossing but does not ask
+for one below the notch, and its least margin at tt (16.8 ohm) is that of
+F = 0, Q = 0. No pick of the CI runs lies at F = 0, where the notch sits
+near 1.78 GHz at tt.
