@@ -86,7 +86,7 @@ DATASHEET_CORE ?= build/signoff/notch_core
 DATASHEET_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
 DATASHEET_EXTRA := build/datasheet
 CROSS ?= build/cross
-DATASHEET_EXTRA_COMMAND = signoff sim benches/datasheet.toml unbiased supply --corner $(DATASHEET_CORNERS) --samples 0 -j $(JOBS) --out $(DATASHEET_EXTRA)
+DATASHEET_EXTRA_COMMAND = signoff sim benches/datasheet.toml unbiased supply trim_records --corner $(DATASHEET_CORNERS) --samples 0 -j $(JOBS) --out $(DATASHEET_EXTRA)
 
 # signoff sim exits non-zero when a row misses at a corner where it is not
 # set (the supply current at ff_cold), so its status is kept in the log and the

@@ -24,6 +24,7 @@ CORE_CONFIG = "signoff/notch_core.toml"
 CROSSINGS_CONFIG = "benches/crossings.toml"
 EXTRA_CONFIG = "benches/datasheet.toml"
 LAYOUT_PLOT = "doc/plots/notch_core_layout.png"
+MAP_BENCH = "trim_records"
 
 MODEL_BENCH = "model"
 MODEL_FIGURES = [
@@ -346,18 +347,28 @@ def trim_results(run: Run) -> list[Trim]:
     return results
 
 
-def search_curves(run: Run, corner: str, pair: tuple[int, int]) -> dict:
-    """Notch against F at the trimmed Q, and depth and rejection against Q at the trimmed F."""
-    folder = run.bench_folder("trim", corner)
+def search_curves(extra: Run, corner: str, pair: tuple[int, int]) -> dict:
+    """Notch against F at the trimmed Q, and depth and rejection against Q at the trimmed F.
+
+    The production trim sweeps only the pairs that its search takes, so these
+    come from the exhaustive sweep of every allowed pair in the datasheet's run.
+    """
+    folder = extra.bench_folder(MAP_BENCH, corner)
+
+    def sweep(code: tuple[int, int]):
+        if code not in sim.ALLOWED:
+            raise DatasheetError(f"pair {code} lies outside the trim's allowed range, so it has no sweep")
+        return raw(folder / f"full{sim.ALLOWED.index(code)}.raw")
+
     fcode, qcode = pair
     notch, edge = [], []
-    for code in range(8):
-        frequency, at_edge = notch_at(raw(folder / f"search{code_index((code, qcode))}.raw"))
+    for code in sim.ALLOWED_F:
+        frequency, at_edge = notch_at(sweep((code, qcode)))
         notch.append(frequency)
         edge.append(at_edge)
     depth, rejection = [], []
-    for code in range(16):
-        plot = raw(folder / f"search{code_index((fcode, code))}.raw")
+    for code in sim.ALLOWED_Q:
+        plot = sweep((fcode, code))
         depth.append(notch_depth_db(plot))
         rejection.append(rf.least_rejection_db(plot.scale, plot["s_2_1"], band=trim.BAND))
     return {"notch_hz": np.array(notch), "edge": np.array(edge), "depth_db": np.array(depth),
@@ -588,9 +599,16 @@ def trim_section(sources: Sources, results: list[Trim]) -> list[str]:
     lines += paragraph(
         f"Production picks both codes at {trim.TRIM_TEMP:g} C and {trim.TRIM_VDD:g} V, for each "
         f"process corner and for each mismatch sample, from at most {trim.MAX_MEASUREMENTS} S21 "
-        "sweeps from 1.3 to 2.6 GHz at the ports. The notch frequency sets F, a search along Q "
-        "follows, and the pair with the largest least in-band rejection is taken. A part below "
-        f"{trim.PASS_LIMIT_DB:g} dB at {trim.TRIM_TEMP:g} C is rejected.")
+        "sweeps from 1.3 to 2.6 GHz at the ports, with no probe inside the amplifier. The notch "
+        "frequency read from the sweeps sets F by bisection, a search along Q follows, and the "
+        "measured pair with the largest least in-band rejection is taken. A part below "
+        f"{trim.PASS_LIMIT_DB:g} dB at {trim.TRIM_TEMP:g} C, or whose notch no allowed F brings "
+        "into the image band, is rejected. The pass limit is 20 dB plus the largest drop from "
+        f"{trim.TRIM_TEMP:g} C to the range ends and to low gain in the trim records, so a part "
+        "that passes meets 20 dB over temperature, supply and both gain modes. The allowed range "
+        f"of pairs (F = {min(sim.ALLOWED_F)} to {max(sim.ALLOWED_F)}, Q = {min(sim.ALLOWED_Q)} to "
+        f"{max(sim.ALLOWED_Q)}) is proven stable by the stability bench at every corner and in "
+        "mismatch samples at ff_cold.")
     lines += paragraph(
         f"The pair is then checked at the corner's own conditions and at the ends of the ranges "
         f"({ends}). The rejection after trim is the least of these. The untrimmed default pair "
@@ -676,14 +694,15 @@ def curves_section(sources: Sources, results: list[Trim], out: Path) -> list[str
                            "coincide in the next two figures.")
 
     nominal = {result.corner: result for result in results if result.sample is None}
-    search = {corner: search_curves(main, corner, nominal[corner].pair) for corner in main.corner_names}
+    search = {corner: search_curves(extra, corner, nominal[corner].pair) for corner in main.corner_names}
     plots.notch_against_f(search, {corner: nominal[corner].pair for corner in search},
                           out / "notch_frequency.png", where)
     lines += figure("notch_frequency.png",
                     f"Notch frequency against the F code at each corner's trimmed Q, at {trim.TRIM_TEMP:g} C "
                     f"and {trim.TRIM_VDD:g} V with the corner's process, resistors and capacitors. "
                     "A downward triangle marks a notch at or below 1.3 GHz, the lowest frequency of "
-                    f"trim's sweep. {generated} from the trim bench's search raw files, {where}.")
+                    f"trim's sweep. {generated} from the sweep of every allowed pair in the trim_records "
+                    f"bench of run {extra.label}.")
 
     unbiased = {corner: unbiased_curves(extra, corner, nominal[corner].pair[0]) for corner in main.corner_names}
     grid_mhz = round(max(curve["step_hz"] for curve in search.values()) / 1e6, 3)
@@ -695,8 +714,8 @@ def curves_section(sources: Sources, results: list[Trim], out: Path) -> list[str
                     f"{trim.TRIM_VDD:g} V. The depth is read on trim's {grid_mhz:g} MHz grid, so a sharp notch "
                     "reads shallower than it is. The dashed lines are the same amplifier with its core's IQ "
                     f"tied to VSS, so Mf and the Q DAC carry no current and the notch is passive. "
-                    f"{generated} from the trim bench's search raw files ({where}) and the unbiased "
-                    f"bench of run {extra.label}.")
+                    f"{generated} from the sweep of every allowed pair in the trim_records bench and "
+                    f"the unbiased bench of run {extra.label}.")
 
     compression = compression_curves(main)
     pair = deck_pair(main.bench_folder("p1db", main.corner_names[0]))
