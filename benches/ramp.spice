@@ -17,6 +17,11 @@ XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 EN LG pienotch_lna
 * oscillates once Mf is fully on. Its gate-source voltage stands for that
 * current because the extracted core renumbers its devices; v(S) alone would
 * let the current be about 18% off.
+*
+* The step is held to 150 ps. Once the bias settles the voltage across Lf is
+* flat, a growing mode of the notch loop still grows under the trapezoidal
+* rule at any step, and the truncation-error control shortens the step as
+* soon as that voltage moves.
 .control
 set num_threads=1
 
@@ -35,7 +40,7 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam held=0
   reset
   save v(xdut.x) v(xdut.xcore.g) v(xdut.xcore.xnc.s)
-  tran 20p 1.5u 0 20p
+  tran 150p 1.5u 0 150p
   let vlf = v(xdut.x) - v(xdut.xcore.g)
   meas tran vlf_pp pp vlf from=1.4u to=1.5u
   let ring_mv = vlf_pp*1e3

@@ -15,7 +15,8 @@ RSRC RFIN 0 50
 RLOAD RFOUT 0 50
 XDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 EN LG pienotch_lna
 
-* The ring is read across Lf, which carries no bias drift.
+* The ring is read across Lf, which carries no bias drift. The step is held
+* to 150 ps, as in the ramp bench and for the same reason.
 .control
 set num_threads=1
 
@@ -24,7 +25,7 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam fc=$code
   reset
   save v(xdut.x) v(xdut.xcore.g)
-  tran 40p 1.5u 0 40p
+  tran 150p 1.5u 0 150p
   let vlf = v(xdut.x) - v(xdut.xcore.g)
   meas tran vlf_pp pp vlf from=1.4u to=1.5u
   let ring_mv = vlf_pp*1e3
