@@ -424,12 +424,108 @@ not hold over every code: at F = 0 and 1 the notch sits high (near 1.68 GHz at
 F = 0) and its pole, closer to the band, adds 0.13 to 0.52 dB. F = 0 at ss_hot
 is above the specification's 5 dB and is never a trimmed code there.
 
-Bench run time
---------------
+Bench run times
+---------------
 
-The p1db deck kept every node of every step in memory (about 2.3 GB for a
-run) and stepped at 2 ps, 590 s at tt with the extracted core (``signoff
-sim`` on commit c13a199). At 4 ps (82 points a cycle) the same deck gives the
-same P1dB at tt to 0.01 dB (-19.92 against -19.915 dBm) in 330 s, and it now
-saves only v(rfout). The ring after
-wake-up is read with a 40 ps step, 17 points a cycle of the notch loop's mode.
+The long transients cost more than their figures need. The p1db deck kept
+every node of every step in memory (about 2.3 GB for a run) and stepped at
+2 ps, 590 s at tt with the extracted core (``signoff sim`` on commit
+c13a199). At 4 ps (102 points a cycle) it gave the same P1dB at tt to
+0.01 dB (-19.92 against -19.915 dBm) in 330 s, and it was then made to save
+only v(rfout). The low-gain copy of that deck kept the 2 ps step and every
+node, and one run of it reached 3.0 GB.
+
+Each of the five long benches was then cut as follows:
+
+- p1db and p1db_lg save only v(rfout), free each step's plot, step at 8 ps
+  (51 points a cycle) and run 40 ns a level instead of 60 ns, keeping the
+  last 10 ns. In the old runs the tone at every level was within 0.01 dB of
+  its 60 ns value by 40 ns, and within 0.004 dB at the levels around the 1 dB
+  point. First level and stride are unchanged, so the reference gain and the
+  two levels around the 1 dB point are the same as before. The sweeps end
+  two levels earlier, at -14 dBm in high gain and -4 dBm in low gain, which
+  is still past the 1 dB point at every corner of the CI runs (at most -16.98
+  and -6.72 dBm).
+- ramp and wake_ring step at 150 ps instead of 20 ps and 40 ps. The voltage
+  across Lf is flat once the bias settles, and a growing mode of the notch
+  loop still grows under the trapezoidal rule, while the truncation-error
+  control shortens the step as soon as that voltage moves. The run length,
+  the supply ramp, Q = 15 and all eight F codes are unchanged.
+- function saves only v(rfout), keeps the tone from 1 us and stops at
+  1.15 us instead of 1.3 us, storing from 1.05 us. The 200 cycles of the
+  window begin 68 ns after the tone, by when it has settled to 0.001 dB.
+
+Each bench was run once with the old deck (commit f70f13d, in a copy of the
+tree) and once with the new one (commit 0fda0ab), on the extracted core, as
+``/usr/bin/time -v signoff sim signoff/pienotch_lna.toml BENCH --corner
+CORNER --out build/sim_BENCH_new``. The times are wall-clock for the whole
+command, taken while other simulations shared the machine, and the memory is
+the largest resident set of the run's processes (ngspice).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - figure
+     - old
+     - new
+     - time old / new (s)
+     - memory old / new (MB)
+   * - p1db_lg, tt
+     - input P1dB (dBm)
+     - -8.0561
+     - -8.0483
+     - 659 / 111
+     - 3055 / 205
+   * - p1db_lg, ff_cold
+     - input P1dB (dBm)
+     - -10.6402
+     - -10.6499
+     - 665 / 124
+     - 3055 / 205
+   * - p1db, tt
+     - input P1dB (dBm)
+     - -19.8857
+     - -19.8785
+     - 371 / 125
+     - 205 / 204
+   * - ramp, tt
+     - ring (mV)
+     - 2.415e-6
+     - 2.425e-6
+     - 675 / 120
+     - 204 / 205
+   * - ramp, tt
+     - Mf gate-source error at 1 us (mV)
+     - 0.3336
+     - 0.3335
+     -
+     -
+   * - wake_ring, tt
+     - ring after EN rises (mV)
+     - 1.710e-6
+     - 1.725e-6
+     - 346 / 96
+     - 205 / 205
+   * - function, tt
+     - transient gain (dB)
+     - 18.8074
+     - 18.8163
+     - 196 / 144
+     - 1028 / 207
+
+Every figure moves by less than its noise. P1dB moves by at most 0.01 dB,
+the transient gain by 0.009 dB, and both rings stay near 2e-6 mV against a
+limit of 1 mV. The new p1db_lg at ss_hot, the corner whose 1 dB point lies
+highest, gives -6.7196 dBm in 115 s, bracketed by the levels at -8 and
+-6 dBm, against -6.72 dBm in the CI run of commit 3796198. The low-gain P1dB
+at ff_cold is still short of -10 dBm, as in section Low-gain step and its
+compression point.
+
+The function bench is not cut to a third (196 to 144 s), though its memory
+falls from 1 GB to that of the others. A transient has one maximum step,
+and the tone needs 10 ps in its window (about 41 points a cycle) while the
+bias needs about 1 us after the supply ramp to settle, so most of its time
+is spent before the tone at a step the bias alone does not need. With a
+100 ps maximum step the truncation-error control took steps of up to 57 ps
+in the window, which the post script rejects.
