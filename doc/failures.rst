@@ -516,9 +516,10 @@ the largest resident set of the run's processes (ngspice).
 
 Every figure moves by less than its noise. P1dB moves by at most 0.01 dB,
 the transient gain by 0.009 dB, and both rings stay near 2e-6 mV against a
-limit of 1 mV. The new p1db_lg at ss_hot, the corner whose 1 dB point lies
-highest, gives -6.7196 dBm in 115 s, bracketed by the levels at -8 and
--6 dBm, against -6.72 dBm in the CI run of commit 3796198. The low-gain P1dB
+limit of 1 mV. At ss_hot, the corner whose 1 dB points lie highest, the new
+decks give -16.9802 dBm in high gain (117 s) and -6.7196 dBm in low gain
+(115 s), each bracketed inside its sweep, against -16.98 and -6.72 dBm in the
+CI run of commit 3796198. The low-gain P1dB
 at ff_cold is still short of -10 dBm, as in section Low-gain step and its
 compression point.
 
