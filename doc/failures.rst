@@ -530,6 +530,7 @@ bias needs about 1 us after the supply ramp to settle, so most of its time
 is spent before the tone at a step the bias alone does not need. With a
 100 ps maximum step the truncation-error control took steps of up to 57 ps
 in the window, which the post script rejects.
+
 Replica loops
 -------------
 
