@@ -713,3 +713,17 @@ stability bench's ``loop_margin`` row judges every crossing but does not ask
 for one below the notch, and its least margin at tt (16.8 ohm) is that of
 F = 0, Q = 0. No pick of the CI runs lies at F = 0, where the notch sits
 near 1.78 GHz at tt.
+
+Code pairs set without a reset
+------------------------------
+
+The decks that loop over code pairs (stability, trim, trim records) used to
+set each pair by ``alterparam`` and ``reset``. After a reset every operating
+point fell through dynamic into true gmin stepping, and the operating point
+took most of each bench's time. They now alter the tie resistors of the
+trim_pins instances, which needs no reset. At tt (``signoff sim
+signoff/pienotch_lna.toml stability --corner tt --samples 0`` and the same
+for trim, commit b3a163e against the change) the figures are unchanged to the
+printed digit (K 25.604, loop margin 16.863 ohm, trim pair F = 3, Q = 8 with
+39.130 and 35.345 dB), eight K sweeps agree to 1e-10 in S21, and the run
+times fell from 262 to 172 s (stability) and from 31 to 22 s (trim).

@@ -109,6 +109,25 @@ def code_control(fcode: int, qcode: int, lg: int | None = None) -> list[str]:
     return [f"alterparam fc={fcode}", f"alterparam qc={qcode}"] + mode + ["reset"]
 
 
+def pin_control(fcode: int, qcode: int, lg: int | None = None, pins: tuple[str, ...] = ("xpins",)) -> list[str]:
+    """Trim codes, and the gain mode if lg is given, set on the ties of trim_pins instances.
+
+    Altering the tie resistors needs no reset, and the next operating point then
+    converges in far fewer gmin steps than after a reset, with the same result
+    (S21 within 1e-10 over eight pairs at tt), so looping decks set the codes this way.
+    """
+    bits = {f"f{index}": (fcode >> index) & 1 for index in range(3)}
+    bits |= {f"q{index}": (qcode >> index) & 1 for index in range(4)}
+    if lg is not None:
+        bits["lg"] = lg
+    control = []
+    for instance in pins:
+        for name, bit in bits.items():
+            control.append(f"alter @r.{instance}.r{name}h[resistance] = {1e3 + 1e12 * (1 - bit):g}")
+            control.append(f"alter @r.{instance}.r{name}l[resistance] = {1e3 + 1e12 * bit:g}")
+    return control
+
+
 # The amplifier between two 50-ohm ports.
 TWO_PORT = """
 .param fc=4 qc=0 lg=0
@@ -160,7 +179,7 @@ def loop_sweeps(bench: Bench, header: Path, codes: list[tuple[int, int]] = CODES
     """
     control = []
     for fcode, qcode in codes:
-        control += code_control(fcode, qcode)
+        control += pin_control(fcode, qcode, pins=("xpinsr", "xpinsb"))
         control += [LOOP_SWEEP, f"write z{fcode * 16 + qcode}.raw {LOOP_VECTORS}"]
     text = deck("pienotch-lna notch loop impedance", header, bench.netlist, LOOP, control)
     files = run(bench.folder, "loop", text, [f"z{fcode * 16 + qcode}.raw" for fcode, qcode in codes])
