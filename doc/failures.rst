@@ -727,3 +727,17 @@ for trim, commit b3a163e against the change) the figures are unchanged to the
 printed digit (K 25.604, loop margin 16.863 ohm, trim pair F = 3, Q = 8 with
 39.130 and 35.345 dB), eight K sweeps agree to 1e-10 in S21, and the run
 times fell from 262 to 172 s (stability) and from 31 to 22 s (trim).
+
+Stability samples killed for memory
+-----------------------------------
+
+The first CI run of this delivery (commit 39630ba, ``.ci/run`` on a clean
+clone) lost the stability run of ff_cold sample 2: the kernel's out-of-memory
+killer ended its ngspice at 3.5 GB, because the loop deck kept the plot of
+every one of its 128 sweeps with every node of two whole amplifiers, and
+eight samples ran at once. The K and loop decks, the trim sweeps and the trim
+records' exhaustive sweep now save only what they write and free each plot
+after writing it. The stability bench at ff_cold then peaks at 401 MB with
+the same figures (K 7.2437, loop margin 17.931 ohm; ``signoff sim
+signoff/pienotch_lna.toml stability --corner ff_cold --samples 0`` under
+``/usr/bin/time -v``), and the trim bench at tt at 224 MB.

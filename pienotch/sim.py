@@ -176,11 +176,14 @@ def loop_sweeps(bench: Bench, header: Path, codes: list[tuple[int, int]] = CODES
     """Im(Z_loop) zero crossings for each code pair at the header's conditions.
 
     Each pair's sweep is written as z<n>.raw with n = 16 F + Q, whichever pairs are run.
+    Each plot is freed once written, since 128 plots of two whole amplifiers
+    reached 3.5 GB and were killed when eight samples ran at once.
     """
     control = []
     for fcode, qcode in codes:
         control += pin_control(fcode, qcode, pins=("xpinsr", "xpinsb"))
-        control += [LOOP_SWEEP, f"write z{fcode * 16 + qcode}.raw {LOOP_VECTORS}"]
+        control += [f"save {LOOP_VECTORS}", LOOP_SWEEP,
+                    f"write z{fcode * 16 + qcode}.raw {LOOP_VECTORS}", "destroy all"]
     text = deck("pienotch-lna notch loop impedance", header, bench.netlist, LOOP, control)
     files = run(bench.folder, "loop", text, [f"z{fcode * 16 + qcode}.raw" for fcode, qcode in codes])
     return {code: loop_crossings(*loop_impedance(path)) for code, path in zip(codes, files)}

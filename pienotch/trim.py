@@ -235,7 +235,7 @@ def sweep_codes(bench, header, codes, name):
     for index, code in enumerate(codes):
         fcode, qcode, lg = (code + (0,))[:3]
         control += sim.pin_control(fcode, qcode, lg)
-        control += [SWEEP, f"write {name}{index}.raw s_1_1 s_2_1"]
+        control += [SWEEP, f"write {name}{index}.raw s_1_1 s_2_1", "destroy all"]
     text = sim.deck(f"pienotch-lna trim sweep {name}", header, bench.netlist, sim.TWO_PORT, control)
     files = sim.run(bench.folder, name, text, [f"{name}{index}.raw" for index in range(len(codes))])
     results = {}

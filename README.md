@@ -47,6 +47,38 @@ to 14 dB and the input P1dB rises to -6.7 to -8.5 dBm, except at ff_cold
 (-10.64 dBm, short of the -10 dBm we aim at). The figures are those of Results. The trim codes
 that production picks in high gain serve both modes.
 
+## Production trim
+
+Each part is trimmed once, at 27 C and 1.8 V in high gain, from S21 at its two
+RF ports alone (pienotch/trim.py, written up for the test floor in
+[doc/trim.rst](doc/trim.rst)). One measurement is one S21 sweep from 1.3 to
+2.6 GHz at one code pair, and a part takes at most 16:
+
+1. Q is held at 8 and F is found by bisection on the notch frequency against
+   1.44 GHz, the centre of the image band.
+2. Q is searched along the better of the two F codes that bracket the notch
+   (steps of 4, 2 and 1), and along the other one too when it starts within
+   5 dB.
+3. F and Q are moved by one code around the best pair until nothing improves.
+4. The measured pair with the most least in-band rejection is programmed if it
+   reaches the pass limit of 29.7 dB.
+
+The pass limit is 20 dB plus the largest drop from 27 C and 1.8 V to the range
+ends (3.81 dB) and to low gain (9.65 dB) in the trim records, so a part that
+passes the tester meets 20 dB over temperature, supply and both gain modes. A
+part whose notch no allowed F brings into the image band, or whose best pair
+stays under the pass limit, is rejected with its best figure and pair. The
+pairs that the procedure may set form one allowed range (today every F and
+every Q), which the stability bench proves stable at every corner and in eight
+mismatch samples at ff_cold, since a tester cannot see the notch loop's margin.
+
+`make trim-records` runs the procedure beside the exhaustive pick over every
+allowed pair at every locked corner and every sample of the `ir` row and writes
+[doc/trim_records.rst](doc/trim_records.rst). Its run on commit d655622 finds
+the procedure's pick equal to the exhaustive one in all 44 runs. It takes 9
+sweeps at tt, 14 at ff_cold and 16 at ss_hot and ss_cold, where both bracketing
+F rows are searched, so the slow corners use the whole budget.
+
 ## Results
 
 Figures from two `.ci/run` runs (which call `make test`: `signoff run
