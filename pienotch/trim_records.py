@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import rf, sim, trim
+from .records import commit, list_table
 from .rawfile import RawFileError, read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -134,21 +135,6 @@ def collect(folder: Path, corners: list[str], samples: int) -> list[Record]:
 
 
 # RECORD
-
-def list_table(header: list[str], rows: list[list[str]]) -> list[str]:
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append("   * - " + row[0])
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
-
-
-def commit() -> str:
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
-
 
 def pair_text(figures: dict, prefix: str) -> str:
     return f"{figures[prefix + '_f']:.0f}, {figures[prefix + '_q']:.0f}"

@@ -289,9 +289,10 @@ conditions (model_notch and model_ir met at each). The model picks F = 3,
 Q = 8 at tt, the pair that the transistor trim picks, with 43.0 dB at 27 C
 and 1.8 V and at least 39.2 dB over the 15 conditions (least at 85 C and
 1.71 V). At ss and ff it picks F = 2, Q = 6 (at least 35.5 dB) and F = 5,
-Q = 6 (at least 39.9 dB): the same F as the transistor trim but a lower Q,
-since the model cannot open the notch loop and ranks pairs by rejection
-alone, without the trim bench's loop-margin guard.
+Q = 6 (at least 39.9 dB): the same F as the transistor trim but a lower Q.
+The model ranks pairs by rejection alone, while the transistor trim of that
+time also dropped pairs by a loop-margin guard that the production trim no
+longer has.
 
 ## Use
 
@@ -311,6 +312,9 @@ matplotlib.
 - `make model` compiles the Verilog-A model into build/model/.
 - `make model-records` runs the fitted model over temperature, supply and every
   code pair outside CI and writes doc/model_records.rst.
+- `make trim-records` runs the production trim beside the exhaustive pick at
+  every locked corner and `ir` sample outside CI and writes
+  doc/trim_records.rst (about 11 minutes with `JOBS=6`).
 - `make datasheet MADE_BY="..."` writes doc/datasheet.rst and its plots from a
   finished `make test` run (MADE_BY names that run's commit and command), after
   running the unbiased-core and supply benches of benches/datasheet.toml.
