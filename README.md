@@ -81,56 +81,49 @@ F rows are searched, so the slow corners use the whole budget.
 
 ## Results
 
-Figures from two `.ci/run` runs (which call `make test`: `signoff run
-signoff/pienotch_lna.toml` and `signoff run signoff/notch_core.toml`) on clean
-clones with an empty HOME: commit 3796198, alone on the machine, and commit
-97eeb39, whose circuits and benches are the same and whose figures agree to
-the printed digit. signoff/notch_core.toml ends SIGNOFF PASS in both. Neither
-run of signoff/pienotch_lna.toml ends OPEN, so this design is not signed off by
-a run yet:
-
-- The run of 3796198 failed on `bias_off` (3 uV printed in mV, now listed in
-  `as_printed`) and on the stage-2 fault, whose model fit left its range at
-  ss_hot (the gate-bias conductance may now be zero). Both are mended in
-  97eeb39, where `bias_off` is met and all four faults are caught.
-- The run of 97eeb39 lost one trim run (tt, sample 8) to the kernel's
-  out-of-memory killer while `make crossings` shared the machine, and the
-  `out_of_reach` list of `p1db_lg` held text where signoff wants record files.
-  The list was removed afterwards. The ten-sample `ir` figures below come from
-  the run of 3796198.
-
-Every other row is met at every corner except our low-gain compression row
-`p1db_lg`, which misses at ff_cold and stands in signoff/pending with its best
-figure. The planted faults are caught: the start-up fault by the start-up
-row, the long stage-2 degeneration by the model's S21 row, the missing VB1
-pull-down by both `bias_off` and `idd_off`, and the open bank unit by LVS.
+Figures from one `.ci/run` run (which calls `make test`: the measurement tests,
+`signoff run signoff/pienotch_lna.toml` and `signoff run
+signoff/notch_core.toml`) on a clean clone of commit 8438ca9 with an empty
+HOME, alone on the machine. signoff/notch_core.toml ends SIGNOFF PASS and
+signoff/pienotch_lna.toml ends SIGNOFF OPEN: every row is met at every corner
+except our low-gain compression row `p1db_lg`, which misses at ff_cold and
+stands in signoff/pending with its best figure. The five planted faults are
+caught: the start-up fault by the start-up row, the long stage-2 degeneration
+by the model's S21 row, the missing VB1 pull-down by both `bias_off` and
+`idd_off`, the missing CC1 by `bias_pm`, and the open bank unit by LVS.
 
 Every figure runs the notch core extracted from its layout (capacitance only)
 with the other four cells on their schematics, which is why signoff labels
 them "on the schematic"; "model" rows run the Verilog-A model, fitted at the
-corner to block sweeps of that same netlist. The trimmed pair at tt is F = 3,
-Q = 8, and the benches that run at one fixed pair use it. EN is high and LG
-low unless a row says otherwise.
+corner to block sweeps of that same netlist. The trim and noise benches run
+the production trim for their own corner and sample; the other benches that
+need one pair use F = 3, Q = 8, the pair picked at tt. EN is high and LG low
+unless a row says otherwise.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source | status |
 |---|---|---|---|---|---|---|---|
 | S21 at 2.44 GHz (dB) | at least 13 | 18.85 | 14.70 | 17.35 | 21.99 | core extracted | met |
-| noise figure at 2.44 GHz (dB) | at most 5 | 3.05 | 4.50 | 2.85 | 2.04 | core extracted | met |
-| image rejection after trim, ten mismatch samples (dB) | at least 20 | 35.23 to 35.60 | 31.29 to 31.48 | 31.29 to 31.48 | 36.68 to 36.89 | core extracted | met |
-| same, without mismatch (dB) | at least 30 (stretch) | 35.35 | 31.37 | 31.37 | 36.81 | core extracted | met |
-| trim pair F, Q (every sample the same F) | | 3, 8 | 2, 8 | 2, 8 | 5, 8 | core extracted | |
+| noise figure at 2.44 GHz, at the trimmed pair (dB) | at most 5 | 3.05 | 4.53 | 2.87 | 1.95 | core extracted | met |
+| image rejection after trim, ten mismatch samples (dB) | at least 20 | 35.23 to 35.60 | 31.29 to 31.48 | 31.29 to 31.48 | 36.69 to 36.89 | core extracted | met |
+| same, without mismatch (dB) | at least 30 (stretch) | 35.35 | 31.37 | 31.37 | 36.80 | core extracted | met |
+| trim pair F, Q (every sample the same) | | 3, 8 | 2, 8 | 2, 8 | 5, 8 | core extracted | |
+| S21 sweeps that the trim takes (our row `trim_measurements`) | at most 16 | 9 | 16 | 16 | 14 | core extracted | met |
 | largest S11, 2.40 to 2.48 GHz (dB) | at most -8 | -21.36 | -22.87 | -20.55 | -12.99 | core extracted | met |
-| input P1dB (dBm) | at least -25 | -19.89 | -16.98 | -20.21 | -23.47 | core extracted | met |
+| input P1dB (dBm) | at least -25 | -19.88 | -16.98 | -20.17 | -23.49 | core extracted | met |
 | least Rollett K, 128 code pairs | at least 1 | 25.6 | 48.0 | 24.8 | 7.24 | core extracted | met |
+| least Rollett K over the allowed range, eight mismatch samples (our row `k_mc`) | at least 1 | | | | 6.43 to 7.85 | core extracted | met |
 | ring across Lf after a supply ramp, Q = 15 (mV) | at most 1 | under 1e-5 | under 1e-5 | under 1e-5 | under 1e-5 | core extracted | met |
 | supply current at F = 7, Q = 15 (mA) | at most 12 at tt | 9.99 | | | | core extracted | met |
-| transient gain of a -40 dBm tone (dB) | at least 13 | 18.81 | 14.64 | 17.26 | 21.98 | core extracted | met |
+| transient gain of a -40 dBm tone (dB) | at least 13 | 18.82 | 14.65 | 17.28 | 21.99 | core extracted | met |
 | start-up, worst ramp (us) | at most 5 | 0.56 | 0.57 | 0.58 | 0.50 | core extracted | met |
 | model against transistors, S21 at 2.44 GHz (dB) | at most 1 | 0.051 | 0.007 | 0.010 | 0.071 | model against core extracted | met |
 | model against transistors, notch frequency at F = 0 and 7 (%, our row) | at most 1 | 0.30 | 0.28 | 0.25 | 0.21 | model against core extracted | met |
 | model against transistors, least in-band rejection at F = 0 and 7 (dB, our row) | at most 3 | 0.08 | 0.13 | 0.12 | 0.19 | model against core extracted | met |
 | model's own S21 at 2.44 GHz, F = 3, Q = 8 (dB, our row) | at least 13 | 18.80 | 14.71 | 17.34 | 21.92 | model | met |
-| notch loop margin (ohm, our row) | at least 0 | 16.8 | 16.5 | 13.7 | 17.9 | core extracted | met |
+| notch loop margin over the allowed range (ohm, our row) | at least 0 | 16.9 | 16.6 | 13.7 | 17.9 | core extracted | met |
+| same, eight mismatch samples (ohm, our row `loop_margin_mc`) | at least 0 | | | | 17.76 to 17.95 | core extracted | met |
+| phase margin of the replica loops, least of two (degrees, our row `bias_pm`) | at least 45 | 79.4 | 79.5 | 79.4 | 70.1 | core extracted | met |
+| gain margin of the replica loops, least of two (dB, our row `bias_gain_margin`) | at least 10 | 20.7 | 21.0 | 22.1 | 15.1 | core extracted | met |
 | Mf gate-source voltage at 1 us in the ramp bench (mV, our row) | at most 2 | 0.33 | 0.48 | 0.32 | 0.15 | core extracted | met |
 | bias core current from 1.62 to 1.89 V, worst of -20 and 85 C (%, our row) | at most 1 | 0.35 | 0.37 | 0.37 | 0.39 | core extracted | met |
 | supply current at F = 7, Q = 15 (mA, our row `idd_all`) | at most 11 | 9.99 | 9.76 | 7.60 | 10.73 | core extracted | met |
@@ -142,14 +135,14 @@ low unless a row says otherwise.
 | gain step, high minus low gain at 2.44 GHz (dB, our row `gain_step`) | 10 to 14 | 11.84 | 10.44 | 11.74 | 13.03 | core extracted | met |
 | largest S11 in low gain (dB, our row `s11_lg`) | at most -8 | -12.16 | -13.01 | -11.85 | -12.35 | core extracted | met |
 | rejection in low gain at the high-gain trim pair, worst of the range ends (dB, our row `ir_lg`) | at least 20 | 29.77 | 26.75 | 26.75 | 30.55 | core extracted | met |
-| input P1dB in low gain (dBm, our row `p1db_lg`) | at least -10 | -8.06 | -6.72 | -8.46 | **-10.64** | core extracted | pending |
+| input P1dB in low gain (dBm, our row `p1db_lg`) | at least -10 | -8.05 | -6.72 | -8.44 | **-10.65** | core extracted | pending |
 | core's negative resistance at Q = 15, least over F (ohm, row of signoff/notch_core.toml) | at least 0 | 1.33 | 0.65 | 0.67 | 3.71 | core extracted | met |
 
-`p1db_lg` is unmet at ff_cold by 0.64 dB. A larger capacitor at M1's source
+`p1db_lg` is unmet at ff_cold by 0.65 dB. A larger capacitor at M1's source
 meets it there but takes the gain step at ff_cold past 14 dB, since low gain
 follows the source network while high gain spreads 7.3 dB over the corners.
 The attempts are in doc/failures.rst (section Low-gain step and its
-compression point).
+compression point). The circuits of the next delivery take it up.
 
 Rejection is reported on two bases, at 27 C and 1.8 V and as the worst over
 the corner's own conditions and -20 and 85 C at 1.71 and 1.89 V (trim bench,
@@ -159,32 +152,31 @@ same run):
 |---|---|---|---|---|
 | tt | 33.06 | 30.90 | 39.13 | 35.35 |
 | ss_hot, ss_cold | 26.33 | 24.98 | 34.59 | 31.37 |
-| ff_cold | 34.77 | 32.78 | 39.49 | 36.81 |
+| ff_cold | 34.77 | 32.78 | 39.49 | 36.80 |
 
-The lower-Q output match that brings S22 under -10 dB selects less against
-the image, so the rejection after trim is about 4 dB below that of the
-previous design (39.42 dB at tt). S21 now spreads 7.3 dB over the corners
-(8.2 dB before), and the supply current at ff_cold fell from 14.84 to 10.73
-mA at F = 7, Q = 15, since the replicas of M1 and M3 now follow the constant-gm
-reference (stage currents in doc/failures.rst). The stretch noise figure (3.5
-dB at tt) is met at 3.05 dB.
+The production trim picks the pairs that the exhaustive trim of the previous
+delivery picked, with the same rejection. The stretch noise figure (3.5 dB at
+tt) is met at 3.05 dB. At ss_hot the noise figure is now taken at the pair
+that the trim picks there (F = 2), 4.53 dB against 4.50 dB at the fixed
+F = 3 of the previous delivery.
 
 A 20-sample mismatch run of the noise figure at ss_hot (`signoff sim
-benches/crossings.toml noise --corner ss_hot -j 2` on commit 97eeb39) gives
-4.43 to 4.60 dB, within our 4.7 dB.
+benches/crossings.toml noise --corner ss_hot -j 2` on commit 97eeb39, at the
+fixed pair F = 3, Q = 8 of that commit) gives 4.43 to 4.60 dB, within our
+4.7 dB. It was not run again at the trimmed pair.
 
-CI on a clean clone took 3434 s on 8 cores with nothing else running (commit
-3796198, whose circuits and benches are those of 97eeb39), over the 40 minutes
-we aim at. The run of 97eeb39 shared the machine for part of its time and is no
-measure of CI time. Trim
-is the slowest bench (44 runs, about 14,200 core-seconds in all, up to 400 s
-each), then the low-gain P1dB sweep (up to 713 s a corner), the supply ramp
-(683 s), stability (399 s) and the ring after wake-up (362 s).
+CI took 1073 s on 8 cores (17.9 minutes; 3434 s in the previous delivery).
+The spec stage of signoff/pienotch_lna.toml took 899 s and its faults 128 s.
+By the run folders' file times the benches took about 7,060 core-seconds, and
+the five slowest were stability (12 runs, 3,030 s in all, at most 344 s a
+run), trim (44 runs, 1,200 s, at most 41 s), function (610 s, 156 s a
+corner), p1db (470 s) and p1db_lg (430 s). A fifth corner adds one run of
+every bench and ten trim samples, about 1,250 core-seconds, which should keep
+CI near 21 minutes, under the 25 we aim at.
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), still describes the
-design of commit 8668b6f, before the modes, the replicas and the new output
-match. It will be generated again with every mode once every cell is drawn and
-the model covers the modes; until then this table holds the current figures.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is generated from this
+run of commit 8438ca9, with every row of the modes, and from the datasheet's
+own runs named at its end.
 
 ![S21 and S11 at tt](doc/plots/s21_s11_tt.png)
 
@@ -192,7 +184,7 @@ The plot is of the previous design, from the trim bench at tt in the CI run of c
 the notch core extracted (`python3 -m pienotch.plots
 build/signoff/pienotch_lna/spec/trim/tt doc/plots/s21_s11_tt.png` on that run;
 `make plots` makes it from a run of its own). The datasheet holds S21, S11 and
-S22 at every corner from the same run.
+S22 at every corner from this delivery's run.
 
 ## Drawn notch core
 
