@@ -166,6 +166,8 @@ fixed pair F = 3, Q = 8 of that commit) gives 4.43 to 4.60 dB, within our
 4.7 dB. It was not run again at the trimmed pair.
 
 CI took 1073 s on 8 cores (17.9 minutes; 3434 s in the previous delivery).
+A second run on a clean clone of commit 117864d, whose circuits and benches
+are those of 8438ca9, took 1050 s and gave the same figures in every row.
 The spec stage of signoff/pienotch_lna.toml took 899 s and its faults 128 s.
 By the run folders' file times the benches took about 7,060 core-seconds, and
 the five slowest were stability (12 runs, 3,030 s in all, at most 344 s a
