@@ -638,8 +638,9 @@ The second test guarded the plan's reading of the loop: the mode that can
 oscillate sits 12 to 30% below the notch, and a pair without a crossing there
 looked like a sweep that had missed the mode. The search and loop sweeps of
 the old trim at ff_cold (``signoff sim signoff/pienotch_lna.toml trim
---corner ff_cold --samples 0`` on commit f70f13d, read back from its search
-and z raw files) show what those pairs are:
+--corner ff_cold --samples 0`` on commit f70f13d, notch core extracted and
+the other cells on their schematics, read back from its search and z raw
+files) show what those pairs are:
 
 - 26 pairs, all of F = 0 (Q = 0 to 15) and of F = 1 (Q = 0 to 9), whose
   notch lies at 1.71 to 1.94 GHz, well above the image band;
@@ -662,8 +663,8 @@ The notch loop sweep went from 100 to 50 points a decade. The margin moves by
 at most 0.12 ohm over the 128 pairs (17.89 against 17.93 ohm at the worst
 pair at ff_cold, and 0.46 ohm at 25 points a decade), read by taking every
 other point of the 100-point sweeps of ``signoff sim signoff/pienotch_lna.toml
-stability --corner ff_cold --samples 0`` on commit f70f13d, and the 50-point
-run at ff_cold gives 17.931 ohm. The operating point at each code pair costs
+stability --corner ff_cold --samples 0`` on commit f70f13d, notch core
+extracted), and the 50-point run at ff_cold gives 17.931 ohm. The operating point at each code pair costs
 more than the sweep, so the bench at tt still took 262 s (about 320 s
 before) beside other runs.
 
@@ -717,16 +718,19 @@ near 1.78 GHz at tt.
 Code pairs set without a reset
 ------------------------------
 
-The decks that loop over code pairs (stability, trim, trim records) used to
+The decks that loop over code pairs (stability, trim, trim records, and since
+then the model and unbiased benches, which share the same function) used to
 set each pair by ``alterparam`` and ``reset``. After a reset every operating
 point fell through dynamic into true gmin stepping, and the operating point
 took most of each bench's time. They now alter the tie resistors of the
 trim_pins instances, which needs no reset. At tt (``signoff sim
 signoff/pienotch_lna.toml stability --corner tt --samples 0`` and the same
-for trim, commit b3a163e against the change) the figures are unchanged to the
-printed digit (K 25.604, loop margin 16.863 ohm, trim pair F = 3, Q = 8 with
+for trim, commit b3a163e against the change, notch core extracted) the
+figures are unchanged to the printed digit (K 25.604, loop margin 16.863 ohm, trim pair F = 3, Q = 8 with
 39.130 and 35.345 dB), eight K sweeps agree to 1e-10 in S21, and the run
-times fell from 262 to 172 s (stability) and from 31 to 22 s (trim).
+times fell from 262 to 172 s (stability) and from 31 to 22 s (trim). The
+model bench at tt prints the same figures after the change (S21 error
+0.0507 dB, notch error 0.301 %).
 
 Stability samples killed for memory
 -----------------------------------
@@ -737,7 +741,7 @@ killer ended its ngspice at 3.5 GB, because the loop deck kept the plot of
 every one of its 128 sweeps with every node of two whole amplifiers, and
 eight samples ran at once. The K and loop decks, the trim sweeps and the trim
 records' exhaustive sweep now save only what they write and free each plot
-after writing it. The stability bench at ff_cold then peaks at 401 MB with
-the same figures (K 7.2437, loop margin 17.931 ohm; ``signoff sim
+after writing it. The stability bench at ff_cold (notch core extracted) then
+peaks at 401 MB with the same figures (K 7.2437, loop margin 17.931 ohm; ``signoff sim
 signoff/pienotch_lna.toml stability --corner ff_cold --samples 0`` under
 ``/usr/bin/time -v``), and the trim bench at tt at 224 MB.

@@ -232,8 +232,7 @@ NDUT RFIN RFOUT VDD 0 F0 F1 F2 Q0 Q1 Q2 Q3 EN LG {MODEL_NAME}
 def model_sweeps(bench: sim.Bench, values: dict[str, float], codes, name: str = "model"):
     """S21 of the Verilog-A model in the bench fixture at each code pair.
 
-    The deck leaves out the kit's models, which the model does not use, so a
-    reset between code pairs costs little."""
+    The deck leaves out the kit's models, which the model does not use."""
     (bench.folder / "model_card.spice").write_text(model_card(values))
     control = []
     for index, code in enumerate(codes):

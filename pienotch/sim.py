@@ -103,18 +103,13 @@ def run(folder: Path, name: str, text: str, outputs: list[str]) -> list[Path]:
     return paths
 
 
-def code_control(fcode: int, qcode: int, lg: int | None = None) -> list[str]:
-    """Trim codes, and the gain mode where the deck has an lg parameter (TWO_PORT)."""
-    mode = [] if lg is None else [f"alterparam lg={lg}"]
-    return [f"alterparam fc={fcode}", f"alterparam qc={qcode}"] + mode + ["reset"]
-
-
-def pin_control(fcode: int, qcode: int, lg: int | None = None, pins: tuple[str, ...] = ("xpins",)) -> list[str]:
+def code_control(fcode: int, qcode: int, lg: int | None = None, pins: tuple[str, ...] = ("xpins",)) -> list[str]:
     """Trim codes, and the gain mode if lg is given, set on the ties of trim_pins instances.
 
-    Altering the tie resistors needs no reset, and the next operating point then
-    converges in far fewer gmin steps than after a reset, with the same result
-    (S21 within 1e-10 over eight pairs at tt), so looping decks set the codes this way.
+    Altering the tie resistors needs no reset. After a reset every operating
+    point of the amplifier fell through to true gmin stepping, while after an
+    alter it converges in a few dynamic gmin steps to the same point (S21 within
+    1e-10 over eight pairs at tt), so looping decks run about twice as fast.
     """
     bits = {f"f{index}": (fcode >> index) & 1 for index in range(3)}
     bits |= {f"q{index}": (qcode >> index) & 1 for index in range(4)}
@@ -181,7 +176,7 @@ def loop_sweeps(bench: Bench, header: Path, codes: list[tuple[int, int]] = CODES
     """
     control = []
     for fcode, qcode in codes:
-        control += pin_control(fcode, qcode, pins=("xpinsr", "xpinsb"))
+        control += code_control(fcode, qcode, pins=("xpinsr", "xpinsb"))
         control += [f"save {LOOP_VECTORS}", LOOP_SWEEP,
                     f"write z{fcode * 16 + qcode}.raw {LOOP_VECTORS}", "destroy all"]
     text = deck("pienotch-lna notch loop impedance", header, bench.netlist, LOOP, control)

@@ -15,7 +15,7 @@ def main() -> int:
     bench = sim.bench_from_env()
     control = []
     for index, (fcode, qcode) in enumerate(sim.CODES):
-        control += sim.pin_control(fcode, qcode)
+        control += sim.code_control(fcode, qcode)
         control += ["sp dec 50 0.1g 10g", f"write k{index}.raw s_1_1 s_1_2 s_2_1 s_2_2", "destroy all"]
     text = sim.deck("pienotch-lna Rollett K", bench.header, bench.netlist, sim.TWO_PORT, control)
     k_files = sim.run(bench.folder, "k", text, [f"k{index}.raw" for index in range(len(sim.CODES))])

@@ -211,7 +211,7 @@ def sweeper(bench, header):
     """One ngspice run of the two-port sweep for each pair, S21 only, as a network analyser takes it."""
     def measure(pair):
         name = f"search{sim.CODES.index(pair)}"
-        control = sim.pin_control(*pair) + [SWEEP, f"write {name}.raw s_2_1"]
+        control = sim.code_control(*pair) + [SWEEP, f"write {name}.raw s_2_1"]
         text = sim.deck(f"pienotch-lna trim measurement F = {pair[0]}, Q = {pair[1]}", header,
                         bench.netlist, sim.TWO_PORT, control)
         (path,) = sim.run(bench.folder, name, text, [f"{name}.raw"])
@@ -234,7 +234,7 @@ def sweep_codes(bench, header, codes, name):
     control = []
     for index, code in enumerate(codes):
         fcode, qcode, lg = (code + (0,))[:3]
-        control += sim.pin_control(fcode, qcode, lg)
+        control += sim.code_control(fcode, qcode, lg)
         control += [SWEEP, f"write {name}{index}.raw s_1_1 s_2_1", "destroy all"]
     text = sim.deck(f"pienotch-lna trim sweep {name}", header, bench.netlist, sim.TWO_PORT, control)
     files = sim.run(bench.folder, name, text, [f"{name}{index}.raw" for index in range(len(codes))])

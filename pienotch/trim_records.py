@@ -36,7 +36,7 @@ def exhaustive(bench, header) -> dict:
     """Least in-band rejection of every allowed pair, all in one deck."""
     control = []
     for index, (fcode, qcode) in enumerate(sim.ALLOWED):
-        control += sim.pin_control(fcode, qcode)
+        control += sim.code_control(fcode, qcode)
         control += [trim.SWEEP, f"write full{index}.raw s_2_1", "destroy all"]
     text = sim.deck("pienotch-lna exhaustive trim", header, bench.netlist, sim.TWO_PORT, control)
     files = sim.run(bench.folder, "full", text, [f"full{index}.raw" for index in range(len(sim.ALLOWED))])
