@@ -577,7 +577,9 @@ PINS = [
     ["RFIN", "in", "RF input from a 50-ohm source, DC blocked on chip", "RF, 50 ohm"],
     ["RFOUT", "out", "RF output to the 50-ohm mixer input, DC blocked on chip", "RF, 50 ohm"],
     ["VDD", "supply", "supply of every block, bypassed on chip by the decap cell", "1.71 to 1.89 V"],
-    ["VSS", "supply", "ground, down-bonded", "0 V"],
+    ["VSS", "supply", "VSS is the ground. Every figure holds with VSS joined to the ground of the RF ports "
+     "with no inductance between them. Inductance in series with VSS, such as a down-bond's, takes "
+     "Rollett K below 1 at ff_cold.", "0 V"],
     ["F[2:0]", "in", "notch frequency code (capacitor bank and matching legs of the DAC reference)",
      "static, 0 V or VDD"],
     ["Q[3:0]", "in", "notch Q code (Q DAC), code 0 gives the least negative resistance", "static, 0 V or VDD"],

@@ -30,7 +30,7 @@ its source and run, the pins, the trim procedure and the curves.
 | pin | direction | meaning |
 |---|---|---|
 | RFIN, RFOUT | in, out | 50-ohm RF ports, DC blocked on chip |
-| VDD, VSS | supply | 1.71 to 1.89 V; VSS is the down-bonded ground |
+| VDD, VSS | supply | 1.71 to 1.89 V. VSS is the ground. Every figure holds with VSS joined to the ground of the RF ports with no inductance between them. Inductance in series with VSS, such as a down-bond's, takes Rollett K below 1 at ff_cold. |
 | F0, F1, F2 | in | notch frequency code, static CMOS levels |
 | Q0 to Q3 | in | notch Q code, static; code 0 is the least negative resistance |
 | EN | in | high: amplifier on; low: power-down |
@@ -38,17 +38,19 @@ its source and run, the pins, the trim procedure and the curves.
 | B0 to B3 | in | stage-current code, static; set on the tester from the supply current |
 
 With EN low, bias_gm stops its constant-gm core, pulls VB1, VB2 and the Q
-DAC's reference IQ to VSS through switches and holds its start-up path off,
-so the amplifier draws only leakage (well under 1 uA). After EN rises the
-bias and the notch device are back at their working points within about
-0.5 us. With LG high, part of M1's current is steered away from X in the
-input cascode and returned to VSS through a capacitor beside the steering
-device, a capacitor switched from M1's source to VSS with a switched load at
-its gate lowers M1's gate swing while S11 holds, and RD2L is switched into
-stage 2's load, which raises the output stage's compression point without
-current. The gain drops by 12.1 to 13.4 dB and the input P1dB rises to -6.1
-to -9.4 dBm (figures of Results). The trim codes that production picks in
-high gain serve both modes.
+DAC's reference IQ to VSS through switches and holds its start-up path off, so
+the amplifier draws only leakage (well under 1 uA). After EN rises the bias
+core and the notch device are back at their working points within about
+0.5 us. The stage currents, which the replica loops set through VB1 and VB2,
+settle later, and at the slow corners they are still well short of their
+working points 0.5 us after EN rises. With LG high, part of M1's current is
+steered away from X in the input cascode and returned to VSS through a
+capacitor beside the steering device, a capacitor switched from M1's source to
+VSS with a switched load at its gate lowers M1's gate swing while S11 holds,
+and RD2L is switched into stage 2's load, which raises the output stage's
+compression point without current. The gain drops by 12.1 to 13.4 dB and the
+input P1dB rises to -6.1 to -9.4 dBm (figures of Results). The trim codes that
+production picks in high gain serve both modes.
 
 B[3:0] sets the stage currents. It scales the two mirrors in bias_gm that
 feed the replicas of M1 and M3 from 0.5 to 1.25 times their current at code
@@ -99,8 +101,9 @@ sweeps left and its best Q. Its run on commit c65ac0a finds the procedure's
 pick equal to the exhaustive one in all 55 runs, and every best Q at least two
 codes from either end of the Q DAC (Q = 8 everywhere but tt, where some
 samples pick Q = 9). It takes 9 to 11 sweeps at tt, 10 at ss_hot and
-ss_cold, and 14 at ff_cold and ff_hot, so at most 14 of the 16. The codes found
-are 6 or 7 at tt, 9 to 11 at ss and 1 or 2 at ff.
+ss_cold, and 14 at ff_cold and ff_hot in those runs. Other mismatch samples at
+ff_cold can take the whole budget of 16. The codes found are 6 or 7 at tt, 9
+to 11 at ss and 1 or 2 at ff.
 
 ## Results
 
@@ -155,7 +158,7 @@ otherwise.
 | largest S22, 2.40 to 2.48 GHz (dB, our row `s22`) | at most -10 | -21.48 | -12.75 | -11.85 | -10.99 | -12.20 | core extracted | met |
 | supply current with EN low, F = 7, Q = 15 (uA, our row `idd_off`) | at most 1 | 0.070 | 0.103 | 0.065 | 0.052 | 0.509 | core extracted | met |
 | largest of VB1, VB2, IQ with EN low (mV, our row `bias_off`) | at most 1 | 0.0013 | 0.0024 | 0.0013 | 0.0030 | 0.0139 | core extracted | met |
-| wake-up from EN rising (us, our row `wake`) | at most 2 | 0.38 | 0.49 | 0.48 | 0.31 | 0.32 | core extracted | met |
+| bias core and Mf settled after EN rises (us, our row `wake`) | at most 2 | 0.38 | 0.49 | 0.48 | 0.31 | 0.32 | core extracted | met |
 | ring across Lf after EN rises, Q = 15 (mV, our row `ring_wake`) | at most 1 | under 0.001 | under 0.001 | under 0.001 | under 0.001 | under 0.001 | core extracted | met |
 | gain step, high minus low gain at 2.44 GHz (dB, our row `gain_step`) | 10 to 14 | 13.14 | 12.12 | 13.37 | 13.44 | 12.14 | core extracted | met |
 | largest S11 in low gain (dB, our row `s11_lg`) | at most -8 | -12.22 | -13.01 | -11.85 | -12.01 | -13.26 | core extracted | met |
