@@ -963,3 +963,11 @@ The run of commit a006ed4 then took 1470 s (1262 s in the spec stage), 30 s
 under the 25 minutes, with the same figures as the run of 9b81745. The margin
 stays inside the spread between runs, so the next delivery's drawn cells must
 bring cuts of their own before they add devices.
+
+The run of commit be0cf1b, whose changes from a006ed4 are to documents alone,
+passed every row and fault with the same figures (the datasheet's four digits
+differ only in the model row's last) but took 3167 s: 2742 s in the spec stage
+and 326 s in its faults, about 2.2 times the run of a006ed4 in every stage. The
+circuits and benches are those of a006ed4, so the time points to the machine.
+Why it ran slower was not looked into. On such a machine CI misses the 25
+minutes we aim at, and the 30 minutes of the specification as well.
