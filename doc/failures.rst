@@ -967,7 +967,7 @@ bring cuts of their own before they add devices.
 The run of commit be0cf1b, whose changes from a006ed4 are to documents alone,
 passed every row and fault with the same figures (the datasheet's four digits
 differ only in the model row's last) but took 3167 s: 2742 s in the spec stage
-and 326 s in its faults, about 2.2 times the run of a006ed4 in every stage. The
+and 326 s in its faults, 2.2 and 2.1 times those of the run of a006ed4. The
 circuits and benches are those of a006ed4, so the time points to the machine.
 Why it ran slower was not looked into. On such a machine CI misses the 25
 minutes we aim at, and the 30 minutes of the specification as well.

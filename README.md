@@ -209,7 +209,7 @@ the last two shows that the margin under 25 minutes is inside the run-to-run
 spread of this machine (design failures, section Sign-off time with the fifth
 corner). A later run on a clean clone of commit be0cf1b, which changed only
 documents, gave the same figures but took 3167 s, over both 25 and 30 minutes,
-with every stage taking about 2.2 times as long.
+with its spec stage and its faults each taking about 2.1 to 2.2 times as long.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is generated from this
 run of commit a006ed4, with every row at the five corners, and from the
